@@ -1,0 +1,147 @@
+"""A small ngspice runner for the IHP SG13G2 kit models.
+
+Usage::
+
+    from cellkit import spice
+    deck = spice.corner_includes("tt") + "...netlist...\\n.tran 1p 1n\\n.meas tran x ...\\n.end\\n"
+    res = spice.run_deck(deck, "inv_tt")          # {"x": 1.2e-11, ...}
+    many = spice.run_many([(deck1, "a"), (deck2, "b")])
+
+* Each deck runs in its own directory ``build/spice/<name>/`` next to a copy of the kit's
+  ``.spiceinit`` (copied at run time, never committed), with ``PDK=ihp-sg13g2`` in the
+  environment (this machine presets ``PDK=sky130A``, which breaks the kit's OSDI paths).
+* Results are every ``name = value`` line ngspice prints (``.meas`` results, ``print``
+  and ``echo`` lines in a ``.control`` block); failed measurements come back as ``nan``.
+* ``wrdata`` files written into the run directory are read with :func:`read_wrdata`.
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+from typing import Sequence
+
+PDK_NAME = "ihp-sg13g2"
+CORNERS = ("tt", "ss", "ff")
+REPO = Path(__file__).resolve().parent.parent
+BUILD = REPO / "build" / "spice"
+
+# "name = value" as printed by .meas, meas, print and our own echo lines.
+_RESULT = re.compile(r"^\s*([A-Za-z_][\w().\[\]:#]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+_FAILED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*failed", re.IGNORECASE)
+
+
+class SpiceError(RuntimeError):
+    """ngspice did not run the deck to its end (stderr/log tail in the message)."""
+
+
+def pdk_dir() -> Path:
+    """The kit directory, ``$PDK_ROOT/ihp-sg13g2``."""
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / PDK_NAME
+
+
+def models_dir() -> Path:
+    """Where the kit keeps its ngspice model libraries."""
+    return pdk_dir() / "libs.tech" / "ngspice" / "models"
+
+
+def corner_includes(corner: str = "tt") -> str:
+    """``.lib`` lines selecting one MOS corner (tt, ss, ff, sf, fs) for lv and hv devices."""
+    if corner not in ("tt", "ss", "ff", "sf", "fs"):
+        raise ValueError(f"unknown corner {corner!r}")
+    m = models_dir()
+    return (f".lib '{m / 'cornerMOSlv.lib'}' mos_{corner}\n"
+            f".lib '{m / 'cornerMOShv.lib'}' mos_{corner}\n")
+
+
+def run_dir(name: str) -> Path:
+    """The directory a deck called ``name`` runs in (wrdata files land here)."""
+    return BUILD / re.sub(r"[^\w.-]", "_", name)
+
+
+def _env() -> dict[str, str]:
+    env = dict(os.environ)
+    env["PDK"] = PDK_NAME  # the kit's .spiceinit builds its OSDI paths from $PDK_ROOT/$PDK
+    env.setdefault("PDK_ROOT", str(pdk_dir().parent))
+    env["OMP_NUM_THREADS"] = "1"  # we parallelise over decks, not inside one
+    return env
+
+
+def parse_output(text: str) -> dict[str, float]:
+    """Collect ``name = value`` lines; ``name = failed`` becomes nan. Names are lower-case."""
+    out: dict[str, float] = {}
+    for line in text.splitlines():
+        if (m := _FAILED.match(line)):
+            out[m.group(1).lower()] = math.nan
+        elif (m := _RESULT.match(line)):
+            out[m.group(1).lower()] = float(m.group(2))
+    return out
+
+
+def run_deck(text: str, name: str, timeout: float = 600.0) -> dict[str, float]:
+    """Run one deck with ``ngspice -b`` in ``build/spice/<name>/``; return its results.
+
+    Raises :class:`SpiceError` if ngspice exits non-zero or times out.
+    """
+    d = run_dir(name)
+    d.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(pdk_dir() / "libs.tech" / "ngspice" / ".spiceinit", d / ".spiceinit")
+    (d / "deck.sp").write_text(text)
+    try:
+        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=_env(), capture_output=True,
+                           text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as e:
+        raise SpiceError(f"{name}: ngspice timed out after {timeout} s") from e
+    (d / "stdout.log").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+    if p.returncode != 0 or "simulation(s) aborted" in p.stdout:
+        tail = "\n".join((p.stdout + p.stderr).splitlines()[-15:])
+        raise SpiceError(f"{name}: ngspice exit {p.returncode}\n{tail}")
+    return parse_output(p.stdout)
+
+
+def _safe(item: tuple[str, str], timeout: float) -> dict[str, float]:
+    try:
+        return run_deck(item[0], item[1], timeout)
+    except SpiceError as e:
+        return {"error": math.nan, "_message": str(e)}  # type: ignore[dict-item]
+
+
+def run_many(decks: Sequence[tuple[str, str]], workers: int | None = None,
+             timeout: float = 600.0, strict: bool = False) -> list[dict[str, float]]:
+    """Run ``(text, name)`` decks in parallel ngspice processes, results in input order.
+
+    ``workers`` defaults to ``os.cpu_count()``. With ``strict=False`` a failing deck gives
+    ``{"error": nan, "_message": ...}`` instead of raising, so one bad point does not
+    lose a whole sweep.
+    """
+    n = workers or os.cpu_count() or 1
+    with ThreadPoolExecutor(max_workers=n) as ex:  # each worker waits on its own ngspice process
+        if strict:
+            return list(ex.map(lambda it: run_deck(it[0], it[1], timeout), decks))
+        return list(ex.map(lambda it: _safe(it, timeout), decks))
+
+
+def read_wrdata(path: Path | str, names: Sequence[str]) -> dict[str, list[float]]:
+    """Read an ngspice ``wrdata`` file written for vectors ``names`` (in that order).
+
+    wrdata writes (x, y) column pairs, one per vector; the first x column is returned as
+    ``"time"`` (or the sweep variable), each y column under its vector name.
+    """
+    cols: dict[str, list[float]] = {"time": [], **{n: [] for n in names}}
+    with open(path) as f:
+        for line in f:
+            parts = line.split()
+            if len(parts) < 2 * len(names):
+                continue
+            try:
+                vals = [float(v) for v in parts]
+            except ValueError:
+                continue  # header line
+            cols["time"].append(vals[0])
+            for i, n in enumerate(names):
+                cols[n].append(vals[2 * i + 1])
+    return cols
