@@ -32,9 +32,14 @@ def rules() -> dict[str, float]:
     return json.loads(path.read_text())["drc_rules"]
 
 
+# Rules the JSON keeps under another name: Metal2..5 share the "Mn" entries, and the
+# Metal(n) end-cap enclosure of a via (M2.c1, checked in the maximal deck) equals Vn.c1.
+_ALIASES = {"M2.c1": "Vn_c1"}
+
+
 def rule(name: str) -> float:
     """One DRM rule value in um, e.g. ``rule("M1.b")``."""
-    key = name.replace(".", "_")
+    key = _ALIASES.get(name) or re.sub(r"^M[2-5]\.", "Mn.", name).replace(".", "_")
     try:
         return float(rules()[key])
     except KeyError:

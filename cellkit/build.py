@@ -1,0 +1,82 @@
+"""Build cells from parameter sets into GDS (the command line of the generator).
+
+    python -m cellkit.build --cell inv --param nf=2 --param domain=VDD -o build/x.gds
+    python -m cellkit.build --library -o build/gds/library.gds
+"""
+from __future__ import annotations
+
+import argparse
+import dataclasses
+import sys
+from pathlib import Path
+from typing import Any
+
+import klayout.db as kdb
+
+from . import tech, template
+from .cells import REGISTRY
+from .primitives import ParameterError
+
+
+def params_for(cell_type: str, overrides: dict[str, Any]) -> Any:
+    if cell_type not in REGISTRY:
+        raise ParameterError(f"cell type {cell_type!r} is not one of {sorted(REGISTRY)}")
+    cls = REGISTRY[cell_type].PARAMS
+    fields = {f.name: f for f in dataclasses.fields(cls)}
+    values: dict[str, Any] = {}
+    for key, raw in overrides.items():
+        if key not in fields:
+            raise ParameterError(f"{cell_type} has no parameter {key!r}; it takes {sorted(fields)}")
+        kind = type(getattr(cls(), key))
+        try:
+            values[key] = kind(raw) if not isinstance(raw, kind) else raw
+        except ValueError:
+            raise ParameterError(f"{key}={raw!r} is not a {kind.__name__}") from None
+    return cls(**values)
+
+
+def cell_name(cell_type: str, p: Any) -> str:
+    """A name that encodes every non-default parameter, so variants never collide."""
+    default = type(p)()
+    parts = [template.CELL_PREFIX + cell_type]
+    for f in dataclasses.fields(p):
+        v = getattr(p, f.name)
+        if v != getattr(default, f.name):
+            parts.append(f"{f.name}{v}".replace(".", "p"))
+    return "_".join(parts)
+
+
+def draw(layout: kdb.Layout, cell_type: str, p: Any, name: str | None = None) -> kdb.Cell:
+    mod = REGISTRY[cell_type]
+    return mod.draw(layout, name or cell_name(cell_type, p), p)
+
+
+def write_one(cell_type: str, p: Any, out: Path, name: str | None = None) -> str:
+    layout = kdb.Layout()
+    layout.dbu = tech.DBU
+    cell = draw(layout, cell_type, p, name)  # raises before any file is written
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    return cell.name
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--cell", required=True, choices=sorted(REGISTRY))
+    ap.add_argument("--param", action="append", default=[], metavar="KEY=VALUE")
+    ap.add_argument("--name", help="cell name (default: derived from the parameters)")
+    ap.add_argument("-o", "--out", type=Path, required=True)
+    args = ap.parse_args(argv)
+    try:
+        overrides = dict(kv.split("=", 1) for kv in args.param)
+        p = params_for(args.cell, overrides)
+        name = write_one(args.cell, p, args.out, args.name)
+    except (ParameterError, ValueError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    print(f"{name} -> {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

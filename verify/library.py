@@ -1,0 +1,151 @@
+"""Build every cell (library variants, the seeded random sweep and the range extremes) and
+check them with the kit's decks: one DRC run for all cells spaced apart, one DRC run for the
+abutment arrays, and one LVS run per cell (in parallel processes).
+
+    python -m verify.library [--seed N] [--random N] [--out build/verify]
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import random
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass
+from pathlib import Path
+from typing import Any
+
+import klayout.db as kdb
+
+from cellkit import build, tech, template
+from cellkit.cells import REGISTRY, variants
+from .drc import place_library, run_drc, violation_items
+from .lvs import run_lvs
+from .schematic import render
+
+DEFAULT_SEED = 20261216
+DEFAULT_RANDOM = 20
+
+
+@dataclass
+class Case:
+    name: str
+    cell_type: str
+    params: Any
+    origin: str  # "variant" | "random" | "extreme"
+
+
+def cases(seed: int, n_random: int) -> list[Case]:
+    out = [Case(name, t, p, "variant") for name, t, p in variants()]
+    rng = random.Random(seed)
+    for cell_type, mod in REGISTRY.items():
+        for i, p in enumerate(mod.extremes()):
+            out.append(Case(f"x_{cell_type}_{i}", cell_type, p, "extreme"))
+        for i in range(n_random):
+            out.append(Case(f"r_{cell_type}_{i}", cell_type, mod.sweep(rng), "random"))
+    return out
+
+
+def abutment_rows(layout: kdb.Layout, cells: list[kdb.Cell], top: kdb.Cell, y0: float) -> float:
+    """Three rows: every ordered pair of ``cells`` abutted, plain and mirrored, with the rows
+    above and below flipped so rails and ring segments are shared. Returns the next free y."""
+    h = template.CELL_HEIGHT
+    seq: list[tuple[kdb.Cell, bool]] = []
+    for a in cells:
+        for b in cells:
+            seq += [(a, False), (b, False), (a, True), (b, True)]
+    # row 0 upright; row -1 flipped below (shares VSS); row +1 flipped above (shares VDD)
+    for row, (mirror_y, y_shift, order) in enumerate(((False, 0.0, 1), (True, 0.0, -1), (True, 2 * h, 1))):
+        x = 0.0
+        items = seq if order == 1 else list(reversed(seq))
+        for cell, mirror_x in items:
+            wdt = _boundary_width(cell)
+            # mirror_x: flip left-right about the cell's own centre
+            rot_mirror = kdb.DTrans(kdb.DTrans.M90 if mirror_x else kdb.DTrans.R0)
+            if mirror_y:
+                rot_mirror = kdb.DTrans(kdb.DTrans.M0) * rot_mirror
+            disp = kdb.DVector(x + (wdt if mirror_x else 0.0), y0 + y_shift)
+            top.insert(kdb.DCellInstArray(cell.cell_index(), kdb.DTrans(disp) * rot_mirror))
+            x += wdt
+    return y0 + 4 * h
+
+
+def _boundary_width(cell: kdb.Cell) -> float:
+    layout = cell.layout()
+    idx = layout.find_layer(*tech.layer("prBoundary"))
+    return cell.dbbox_per_layer(idx).width()
+
+
+def build_all(out: Path, seed: int, n_random: int) -> tuple[Path, list[Case], list[str]]:
+    layout = kdb.Layout()
+    layout.dbu = tech.DBU
+    all_cases = cases(seed, n_random)
+    cells = [build.draw(layout, c.cell_type, c.params, c.name) for c in all_cases]
+    place_library(layout, cells, "LHC_ALL")
+    # abutment: library variants grouped by (domain, flavour), which may share wells
+    groups: dict[tuple[str, str], list[kdb.Cell]] = {}
+    for c, cell in zip(all_cases, cells):
+        if c.origin == "variant":
+            key = (getattr(c.params, "domain", "VDD"), getattr(c.params, "flavour", "lv"))
+            groups.setdefault(key, []).append(cell)
+    abut = layout.create_cell("LHC_ABUT")
+    y = 0.0
+    for key in sorted(groups):
+        y = abutment_rows(layout, groups[key], abut, y) + 10.0
+    out.mkdir(parents=True, exist_ok=True)
+    gds = out / "library_check.gds"
+    layout.write(str(gds))
+    return gds, all_cases, sorted(groups)
+
+
+def check_lvs(gds: Path, all_cases: list[Case], out: Path, jobs: int) -> dict[str, bool]:
+    def one(c: Case) -> tuple[str, bool]:
+        run_dir = out / "lvs" / c.name
+        run_dir.mkdir(parents=True, exist_ok=True)
+        net = run_dir / f"{c.name}.cdl"
+        net.write_text(render(c.cell_type, c.name, c.params))
+        return c.name, run_lvs(gds, c.name, net, run_dir)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return dict(pool.map(one, all_cases))
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--seed", type=int, default=int(os.environ.get("LHC_SEED", DEFAULT_SEED)))
+    ap.add_argument("--random", type=int, default=DEFAULT_RANDOM)
+    ap.add_argument("--out", type=Path, default=Path("build/verify"))
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    args = ap.parse_args(argv)
+    print(f"sweep seed {args.seed}, {args.random} random sets per cell type", flush=True)
+    t0 = time.time()
+    gds, all_cases, groups = build_all(args.out, args.seed, args.random)
+    t1 = time.time()
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        drc_all = pool.submit(run_drc, gds, "LHC_ALL", args.out / "drc_all")
+        drc_abut = pool.submit(run_drc, gds, "LHC_ABUT", args.out / "drc_abut")
+        lvs = check_lvs(gds, all_cases, args.out, max(1, args.jobs - 2))
+        drc_all_v, drc_abut_v = drc_all.result(), drc_abut.result()
+    t2 = time.time()
+    summary = {
+        "seed": args.seed,
+        "cells": [{"name": c.name, "type": c.cell_type, "origin": c.origin,
+                   "params": asdict(c.params), "lvs_match": lvs[c.name]} for c in all_cases],
+        "drc_all": dict(drc_all_v),
+        "drc_abutment": dict(drc_abut_v),
+        "abutment_groups": [list(g) for g in groups],
+        "drc_items": [list(i) for i in violation_items(args.out / "drc_all")[:50]],
+        "abut_items": [list(i) for i in violation_items(args.out / "drc_abut")[:50]],
+        "seconds": {"build": round(t1 - t0, 1), "drc_lvs": round(t2 - t1, 1)},
+    }
+    (args.out / "summary.json").write_text(json.dumps(summary, indent=1))
+    bad = [c.name for c in all_cases if not lvs[c.name]]
+    print(f"{len(all_cases)} cells; DRC {sum(drc_all_v.values())} violations {dict(drc_all_v)}; "
+          f"abutment {sum(drc_abut_v.values())} {dict(drc_abut_v)}; LVS mismatches {bad}; "
+          f"build {t1 - t0:.1f} s, checks {t2 - t1:.1f} s")
+    return 0 if not bad and not drc_all_v and not drc_abut_v else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
