@@ -36,10 +36,13 @@ class Case:
     origin: str  # "variant" | "random" | "extreme"
 
 
-def cases(seed: int, n_random: int) -> list[Case]:
-    out = [Case(name, t, p, "variant") for name, t, p in variants()]
+def cases(seed: int, n_random: int, types: list[str] | None = None) -> list[Case]:
+    keep = set(types or REGISTRY)
+    out = [Case(name, t, p, "variant") for name, t, p in variants() if t in keep]
     rng = random.Random(seed)
     for cell_type, mod in REGISTRY.items():
+        if cell_type not in keep:
+            continue
         for i, p in enumerate(mod.extremes()):
             out.append(Case(f"x_{cell_type}_{i}", cell_type, p, "extreme"))
         for i in range(n_random):
@@ -77,10 +80,11 @@ def _boundary_width(cell: kdb.Cell) -> float:
     return cell.dbbox_per_layer(idx).width()
 
 
-def build_all(out: Path, seed: int, n_random: int) -> tuple[Path, list[Case], list[str]]:
+def build_all(out: Path, seed: int, n_random: int,
+              types: list[str] | None = None) -> tuple[Path, list[Case], list[str]]:
     layout = kdb.Layout()
     layout.dbu = tech.DBU
-    all_cases = cases(seed, n_random)
+    all_cases = cases(seed, n_random, types)
     cells = [build.draw(layout, c.cell_type, c.params, c.name) for c in all_cases]
     place_library(layout, cells, "LHC_ALL")
     # abutment: library variants grouped by (domain, flavour), which may share wells
@@ -117,10 +121,12 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--random", type=int, default=DEFAULT_RANDOM)
     ap.add_argument("--out", type=Path, default=Path("build/verify"))
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--types", help="comma-separated cell types (default: all)")
     args = ap.parse_args(argv)
+    types = args.types.split(",") if args.types else None
     print(f"sweep seed {args.seed}, {args.random} random sets per cell type", flush=True)
     t0 = time.time()
-    gds, all_cases, groups = build_all(args.out, args.seed, args.random)
+    gds, all_cases, groups = build_all(args.out, args.seed, args.random, types)
     t1 = time.time()
     with ThreadPoolExecutor(max_workers=3) as pool:
         drc_all = pool.submit(run_drc, gds, "LHC_ALL", args.out / "drc_all")
