@@ -60,13 +60,31 @@ def write_one(cell_type: str, p: Any, out: Path, name: str | None = None) -> str
     return cell.name
 
 
+def write_library(out: Path) -> list[str]:
+    """Every library variant (cellkit.cells.variants) as its own top cell in one GDS."""
+    from .cells import variants
+    layout = kdb.Layout()
+    layout.dbu = tech.DBU
+    names = [draw(layout, t, p, name).name for name, t, p in variants()]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    return names
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--cell", required=True, choices=sorted(REGISTRY))
+    ap.add_argument("--cell", choices=sorted(REGISTRY))
+    ap.add_argument("--library", action="store_true", help="every library variant into one GDS")
     ap.add_argument("--param", action="append", default=[], metavar="KEY=VALUE")
     ap.add_argument("--name", help="cell name (default: derived from the parameters)")
     ap.add_argument("-o", "--out", type=Path, required=True)
     args = ap.parse_args(argv)
+    if args.library:
+        names = write_library(args.out)
+        print(f"{len(names)} cells -> {args.out}")
+        return 0
+    if not args.cell:
+        ap.error("--cell or --library is required")
     try:
         overrides = dict(kv.split("=", 1) for kv in args.param)
         p = params_for(args.cell, overrides)

@@ -37,6 +37,14 @@ def _fmt(v: Any) -> str:
 
 
 def render(cell_type: str, name: str, p: Any) -> str:
+    """The schematic netlist of one cell: its CDL template with the parameters filled in.
+
+    A cell module may add fields of its own with ``cdl_fields(p) -> dict[str, str]``."""
+    from cellkit.cells import REGISTRY
     text = (CDL_DIR / f"lhc_{cell_type}.cdl").read_text()
     body = "\n".join(line for line in text.splitlines() if not line.startswith("*"))
-    return body.format(name=name, **fields_for(p)) + "\n"
+    fields = fields_for(p)
+    extra = getattr(REGISTRY.get(cell_type), "cdl_fields", None)
+    if extra is not None:
+        fields.update(extra(p))
+    return body.format(name=name, **fields) + "\n"

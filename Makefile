@@ -1,0 +1,36 @@
+# leakheader-cellkit. Two commands on a fresh machine:  make setup  (install + build)  and  make test
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+SYS_PYTHON ?= /opt/eda/bin/python
+VENV := .venv
+PY := $(VENV)/bin/python
+JOBS ?= $(shell nproc)
+
+.PHONY: setup all cells views test check clean
+-include sensor/sensor.mk
+
+# venv on top of the EDA Python (it carries the klayout module the kit decks use)
+$(VENV)/.done: Makefile
+	$(SYS_PYTHON) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/pip install -q pytest pytest-xdist matplotlib pdkmaster c4m-pdk-ihpsg13g2
+	touch $@
+
+setup: $(VENV)/.done all
+
+all: cells views
+
+cells: $(VENV)/.done
+	$(PY) -m cellkit.build --library -o build/gds/leakheader_cellkit.gds
+
+views: $(VENV)/.done
+	@if [ -d cellkit/views ]; then $(PY) -m cellkit.views --out build/views; fi
+
+# full library check outside pytest: DRC, abutment, LVS of every variant and the sweep
+check: $(VENV)/.done
+	$(PY) -m verify.library --out build/verify --jobs $(JOBS)
+
+test: $(VENV)/.done
+	$(PY) -m pytest -ra --durations=15 tests
+
+clean:
+	rm -rf build

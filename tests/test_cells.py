@@ -1,0 +1,84 @@
+"""Every cell, at its library variants, the seeded random sweep and the range extremes:
+zero kit DRC violations (both decks, --no_density), LVS match against the hand-written CDL,
+clean abutment arrays; bad parameter sets are refused with a clear error."""
+from __future__ import annotations
+
+import subprocess
+import sys
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from cellkit import build
+from cellkit.cells import REGISTRY
+from cellkit.primitives import ParameterError
+from verify import library
+from verify.drc import run_drc
+from verify.locate import locate
+from verify.drc import violation_items
+
+REPO = Path(__file__).resolve().parent.parent
+
+
+def test_sweep_covers_every_type(library_run: dict) -> None:
+    per_type = Counter((c.cell_type, c.origin) for c in library_run["cases"])
+    for cell_type in REGISTRY:
+        assert per_type[(cell_type, "random")] >= library.DEFAULT_RANDOM
+        assert per_type[(cell_type, "extreme")] >= 2
+        assert per_type[(cell_type, "variant")] >= 1
+
+
+def test_drc_clean_every_cell(library_run: dict) -> None:
+    counts = library_run["drc_all"]
+    where = locate(library_run["gds"], "LHC_ALL", violation_items(library_run["out"] / "drc_all"))[:20]
+    assert sum(counts.values()) == 0, f"{dict(counts)}\n" + "\n".join(map(str, where))
+
+
+def test_drc_clean_abutment(library_run: dict) -> None:
+    counts = library_run["drc_abut"]
+    assert library_run["groups"], "no abutment rows were built"
+    assert sum(counts.values()) == 0, dict(counts)
+
+
+def test_lvs_match_every_cell(library_run: dict) -> None:
+    bad = sorted(name for name, ok in library_run["lvs"].items() if not ok)
+    assert not bad, f"LVS mismatch: {bad}"
+
+
+@pytest.mark.parametrize("cell_type,overrides,needle", [
+    ("inv", {"l": "0.12"}, "l (lv)=0.12 is outside"),
+    ("inv", {"l": "0.3", "flavour": "hv"}, "l (hv)=0.3 is outside"),
+    ("inv", {"wn": "0.2"}, "wn=0.2 is outside"),
+    ("inv", {"nf": "0"}, "nf=0 is outside"),
+    ("inv", {"domain": "VDDH"}, "domain='VDDH'"),
+    ("inv", {"ring_w": "0.2"}, "ring_width=0.2 is outside"),
+    ("inv", {"wn": "0.7412"}, "manufacturing grid"),
+    ("nosuch", {}, "cell type 'nosuch'"),
+    ("inv", {"colour": "red"}, "no parameter 'colour'"),
+])
+def test_bad_parameters_are_refused(cell_type: str, overrides: dict, needle: str, tmp_path: Path) -> None:
+    out = tmp_path / "bad.gds"
+    with pytest.raises(ParameterError) as err:
+        build.write_one(cell_type, build.params_for(cell_type, overrides), out)
+    assert needle in str(err.value)
+    assert not out.exists()
+
+
+def test_cli_refuses_and_writes_nothing(tmp_path: Path) -> None:
+    out = tmp_path / "bad.gds"
+    proc = subprocess.run([sys.executable, "-m", "cellkit.build", "--cell", "inv", "--param", "nf=99",
+                           "-o", str(out)], cwd=REPO, capture_output=True, text=True)
+    assert proc.returncode == 2 and "nf=99 is outside" in proc.stderr
+    assert not out.exists()
+
+
+def test_klayout_pcell_example_is_drc_clean(build_dir: Path) -> None:
+    gds = REPO / "build" / "pcell_example.gds"
+    gds.unlink(missing_ok=True)
+    proc = subprocess.run(["klayout", "-zz", "-r", str(REPO / "examples" / "pcell_example.py")],
+                          cwd=REPO, capture_output=True, text=True)
+    assert proc.returncode == 0 and "ERROR" not in proc.stdout + proc.stderr, proc.stdout + proc.stderr
+    assert gds.exists()
+    counts = run_drc(gds, "TOP", build_dir / "pcell_example_drc")
+    assert sum(counts.values()) == 0, dict(counts)
