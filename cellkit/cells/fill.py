@@ -1,0 +1,210 @@
+"""Fill: the frame alone (rails, guard rings, wells, implants, VDDL line), no devices.
+
+Fill cells close gaps in a row so that rails, rings, wells and the VDDL line run on
+unbroken; abutted neighbours share the ring segments on the cell edges.
+
+Parameters:
+    sites    cell width in sites of 0.48 um: 1..8 (variants fill_1, fill_2, fill_4); a VDDL
+             fill is also bounded by the latch-up reach of its ntap ring (``Frame.max_width``)
+    ring_w   guard-ring Activ width in um, template.RING_WIDTH_MIN..RING_WIDTH_MAX
+             (0.30..0.50 lv, 0.30..0.36 hv); neighbours must use the same ring width
+    domain   "VDD" or "VDDL" (VDDL: the ntap ring goes to the Metal2 VDDL line, as in the
+             VDDL logic cells)
+    flavour  "lv" or "hv" (hv adds ThickGateOx, so hv neighbours keep it continuous)
+
+There is no drive, width or length: a fill has no devices.
+
+One-site fill: a ring centred on both edges of a 0.48 um cell would leave a hole of
+0.48 - ring_w (at most 0.18 um) between its side segments, narrower than the Activ space Act.b
+(0.21 um), so the closed ring cannot be drawn that narrow. The nearest clean solution, used
+here, fills the hole: the ptap ring becomes one solid ptap Activ block and the ntap ring one
+solid ntap block, each with the same outline as the ring would have. The outline abuts and
+overlaps the neighbours' rings exactly as a ring does, the substrate and well stay tied
+(ring-to-rail contacts on the site grid, contacts where the inner segments would be), and
+nothing is left unenclosed because there is nothing inside. From two sites up the normal
+Frame is drawn.
+"""
+from __future__ import annotations
+
+import random
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from .. import tech, template
+from ..frame import Frame, new_cell
+from ..primitives import (Canvas, ParameterError, check_range, contact_strip, grid_uniform,
+                          via1)
+
+R = tech.rule
+SITES_MAX = 8
+
+
+@dataclass(frozen=True)
+class FillParams:
+    sites: int = 1
+    ring_w: float = template.RING_WIDTH_DEFAULT
+    domain: str = "VDD"
+    flavour: str = "lv"
+
+
+CELL_TYPE = "fill"
+PARAMS = FillParams
+VARIANTS = {
+    "fill_1": FillParams(1),
+    "fill_2": FillParams(2),
+    "fill_4": FillParams(4),
+    "fill_1_vddl": FillParams(1, domain="VDDL"),
+    "fill_2_vddl": FillParams(2, domain="VDDL"),
+    "fill_4_vddl": FillParams(4, domain="VDDL"),
+}
+KIT_CELL = {"fill_1": "sg13g2_fill_1", "fill_2": "sg13g2_fill_2", "fill_4": "sg13g2_fill_4",
+            "fill_1_vddl": "sg13g2_fill_1", "fill_2_vddl": "sg13g2_fill_2",
+            "fill_4_vddl": "sg13g2_fill_4"}
+PINS: dict[str, str] = {}
+FUNCTION: dict[str, str] = {}
+
+
+def check(p: FillParams) -> Frame:
+    frame = Frame(p.ring_w, p.domain, p.flavour)
+    if not isinstance(p.sites, int) or isinstance(p.sites, bool):
+        raise ParameterError(f"sites={p.sites!r} must be an integer in [1, {SITES_MAX}]")
+    check_range("sites", p.sites, 1, SITES_MAX)
+    if p.sites * template.SITE_WIDTH > frame.max_width + 1e-9:
+        raise ParameterError(f"sites={p.sites}: a {p.domain} fill is at most "
+                             f"{frame.max_width:.2f} um wide (LU.d)")
+    return frame
+
+
+def sweep(rng: random.Random) -> FillParams:
+    flavour = rng.choice(template.FLAVOURS)
+    ring_w = grid_uniform(rng, template.RING_WIDTH_MIN, template.RING_WIDTH_MAX[flavour], 2)
+    return FillParams(rng.randint(1, SITES_MAX), ring_w, rng.choice(template.DOMAINS), flavour)
+
+
+def extremes() -> list[FillParams]:
+    return [FillParams(n, ring_w, domain, flavour)
+            for flavour in template.FLAVOURS for domain in template.DOMAINS
+            for ring_w in (template.RING_WIDTH_MIN, template.RING_WIDTH_MAX[flavour])
+            for n in (1, SITES_MAX)]
+
+
+def draw(layout: kdb.Layout, name: str, p: FillParams) -> kdb.Cell:
+    frame = check(p)
+    cv = new_cell(layout, name)
+    width = round(p.sites * template.SITE_WIDTH, 6)
+    if ring_fits(frame, width):
+        frame.draw(cv, width, [])
+    else:
+        draw_solid_frame(cv, frame, width)
+    return cv.cell
+
+
+def ring_fits(frame: Frame, width: float) -> bool:
+    """Whether a closed ring with a hole (Act.b wide at least) fits the cell width."""
+    return width - frame.w >= R("Act.b") - 1e-9
+
+
+def draw_solid_frame(cv: Canvas, frame: Frame, width: float) -> None:
+    """The Frame of a cell too narrow for a ring with a hole: solid tap blocks with the ring's
+    outline, everything else as ``Frame.draw`` draws it (wells, rails, contacts, VDDL)."""
+    w, h = frame.w, frame.height
+    x0, x1 = -w / 2, width + w / 2
+    cv.box("Activ", x0, -w / 2, x1, frame.ptap_inner[1] + w)
+    e = R("pSD.c1")
+    cv.box("pSD", x0 - e, -w / 2 - e, x1 + e, frame.ptap_inner[1] + w + e)
+    cv.box("Activ", x0, frame.ntap_inner[0] - w, x1, h + w / 2)
+    ne = R("NW.e1") if frame.fl.thick_oxide else R("NW.e")
+    cv.box("NWell", x0 - ne, frame.nwell_y, x1 + ne, h + w / 2 + ne)
+    if frame.fl.thick_oxide:
+        t = R("TGO.a")
+        cv.box("ThickGateOx", x0 - t, -w / 2 - t, x1 + t, h + w / 2 + t)
+    rail = template.RAIL_WIDTH
+    cv.pin("Metal1", "VSS", 0, -rail / 2, width, rail / 2)
+    cv.pin("Metal1", "VDD", 0, h - rail / 2, width, h + rail / 2)
+    cut = R("Cnt.a")
+    site = template.SITE_WIDTH
+    for k in range(int(round(width / site))):  # the Frame's ring-to-rail grid
+        x = (k + 0.5) * site
+        cv.box("Cont", x - cut / 2, -cut / 2, x + cut / 2, cut / 2)
+        if frame.domain == "VDD":
+            cv.box("Cont", x - cut / 2, h - cut / 2, x + cut / 2, h + cut / 2)
+    frame._inner_contacts(cv, width, [])  # where the inner segments would be
+    if frame.domain == "VDDL":
+        y = template.VDDL_TRACK_Y
+        half = template.VDDL_TRACK_WIDTH / 2
+        cv.pin("Metal2", "VDDL", 0, y - half, width, y + half)
+        over = R("V1.a") / 2 + R("M2.c1")
+        cv.box("Metal2", -over, y - half, width + over, y + half)
+        for x in (0.0, width):
+            contact_strip(cv, x, frame.ntap_inner[0] - w + R("Cnt.c"),
+                          y - R("V1.a") / 2 - R("V1.c1") - R("M1.c1"))
+            via1(cv, x, y, m2=False)
+            Frame.strap(cv, x, frame.ntap_inner[0] - w + R("Cnt.c"), y)
+    cv.box("prBoundary", 0, 0, width, h)
+
+
+# ---------------------------------------------------------------- supply check
+# The kit LVS extracts no circuit from a cell without devices (its own sg13g2_fill_2 fails
+# the same way against its CDL), so it cannot tell whether a fill or tap keeps its supplies
+# apart. This check does, with the kit's conducting layers: the rails (and VDDL) are
+# distinct nets, the ptap Activ is on VSS, the ntap Activ on the domain's PMOS supply.
+
+def supply_problems(layout: kdb.Layout, cell: kdb.Cell, domain: str) -> list[str]:
+    """Empty when the supplies of a device-less cell are separate and tie their taps."""
+    names = ("Activ", "NWell", "Cont", "Metal1", "Via1", "Metal2")
+    # create missing layers before the extractor holds the layout (it must not change after)
+    index = {n: layout.layer(*tech.layer(n)) for n in names + ("prBoundary",)}
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+
+    def grab(name: str) -> kdb.Region:
+        return l2n.make_polygon_layer(index[name], name)
+
+    activ, nwell = grab("Activ"), grab("NWell")
+    ntap = activ & nwell
+    ptap = activ - nwell
+    l2n.register(ntap, "ntap")
+    l2n.register(ptap, "ptap")
+    cont, m1, v1, m2 = grab("Cont"), grab("Metal1"), grab("Via1"), grab("Metal2")
+    for a, b in ((ntap, cont), (ptap, cont), (cont, m1), (m1, v1), (v1, m2), (ntap, nwell)):
+        l2n.connect(a, b)
+    for layer in (ptap, ntap, nwell, cont, m1, v1, m2):
+        l2n.connect(layer)
+    l2n.extract_netlist()
+    width = cell.dbbox_per_layer(index["prBoundary"]).width()
+    h = template.CELL_HEIGHT
+
+    def net(region: kdb.Region, x: float, y: float) -> kdb.Net | None:
+        return l2n.probe_net(region, kdb.DPoint(x, y))
+
+    mid = width / 2
+    nets = {"VSS": net(m1, mid, 0.0), "VDD": net(m1, mid, h)}
+    if domain == "VDDL":
+        nets["VDDL"] = net(m2, mid, template.VDDL_TRACK_Y)
+    out = [f"{n} rail not found" for n, v in nets.items() if v is None]
+    found = [v for v in nets.values() if v is not None]
+    if len({v.cluster_id for v in found}) < len(found):
+        out.append(f"supplies shorted: {sorted(nets)}")
+    flat = {n: kdb.Region(cell.begin_shapes_rec(index[n])) for n in ("Activ", "NWell")}
+    tie_ids = {"ptap": {n.cluster_id for n in _nets_on(l2n, ptap, flat["Activ"] - flat["NWell"])},
+               "ntap": {n.cluster_id for n in _nets_on(l2n, ntap, flat["Activ"] & flat["NWell"])}}
+    want = {"ptap": nets["VSS"], "ntap": nets[domain]}
+    for kind, ids in tie_ids.items():
+        if want[kind] is None or ids != {want[kind].cluster_id}:
+            out.append(f"{kind} Activ is not all on {('VSS' if kind == 'ptap' else domain)}")
+    return out
+
+
+def _nets_on(l2n: kdb.LayoutToNetlist, region: kdb.Region, shapes: kdb.Region) -> list[kdb.Net]:
+    """The net of every polygon of ``shapes`` (a flat copy of the extractor's ``region``),
+    probed inside one convex piece of each."""
+    out = []
+    merged = shapes.merged()
+    for poly in merged.each():
+        pieces = poly.decompose_convex()
+        pts = list(pieces[0].each_point())
+        inside = kdb.Point(sum(q.x for q in pts) // len(pts), sum(q.y for q in pts) // len(pts))
+        n = l2n.probe_net(region, inside)
+        if n is not None:
+            out.append(n)
+    return out
