@@ -105,9 +105,11 @@ def ring_fits(frame: Frame, width: float) -> bool:
     return width - frame.w >= R("Act.b") - 1e-9
 
 
-def draw_solid_frame(cv: Canvas, frame: Frame, width: float) -> None:
+def draw_solid_frame(cv: Canvas, frame: Frame, width: float, inner_contacts: bool = True) -> None:
     """The Frame of a cell too narrow for a ring with a hole: solid tap blocks with the ring's
-    outline, everything else as ``Frame.draw`` draws it (wells, rails, contacts, VDDL)."""
+    outline, everything else as ``Frame.draw`` draws it (wells, rails, contacts, VDDL).
+    ``inner_contacts=False`` leaves out the contacts where the inner segments would be (the
+    tap cell draws its own columns there)."""
     w, h = frame.w, frame.height
     x0, x1 = -w / 2, width + w / 2
     cv.box("Activ", x0, -w / 2, x1, frame.ptap_inner[1] + w)
@@ -129,7 +131,8 @@ def draw_solid_frame(cv: Canvas, frame: Frame, width: float) -> None:
         cv.box("Cont", x - cut / 2, -cut / 2, x + cut / 2, cut / 2)
         if frame.domain == "VDD":
             cv.box("Cont", x - cut / 2, h - cut / 2, x + cut / 2, h + cut / 2)
-    frame._inner_contacts(cv, width, [])  # where the inner segments would be
+    if inner_contacts:
+        frame._inner_contacts(cv, width, [])  # where the inner segments would be
     if frame.domain == "VDDL":
         y = template.VDDL_TRACK_Y
         half = template.VDDL_TRACK_WIDTH / 2
