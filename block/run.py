@@ -1,0 +1,140 @@
+"""Build one block from source and check it: cells and views, netlist, OpenROAD, merge, DRC, LVS.
+
+    python -m block.run everycell            # -> build/block/everycell/
+    python -m block.run sensor --no-check    # place and route only
+
+Writes build/block/<block>/summary.json (router violations, DRC per rule, LVS verdict, times).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+from typing import Any
+
+REPO = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(REPO))
+os.environ["PDK"] = "ihp-sg13g2"  # the kit decks need it; machines may preset sky130A
+
+from cellkit import build as cellbuild, template, tech  # noqa: E402
+from block import netlist  # noqa: E402
+
+BUILD = REPO / "build" / "block"
+LIBDIR = BUILD / "lib"   # cells and views regenerated from source for every run
+LEF = LIBDIR / f"{template.LIBRARY_NAME}.lef"
+GDS = LIBDIR / f"{template.LIBRARY_NAME}.gds"
+TECH_LEF = tech.pdk_root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
+OPENROAD = os.environ.get("OPENROAD_EXE", "openroad")
+KIT_PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python")
+
+
+def build_library() -> None:
+    """Every library cell to GDS and the views (LEF, Verilog, Liberty) from the same source,
+    so cells that landed since the last commit of lib/ take part."""
+    cellbuild.write_library(GDS)
+    subprocess.run([sys.executable, "-m", "cellkit.views", "--out", str(LIBDIR), "--char", str(REPO / "lib")],
+                   cwd=REPO, check=True, stdout=subprocess.DEVNULL)
+
+
+def _tcl_list(items: list[Any]) -> str:
+    return "{" + " ".join("{" + " ".join(str(v) for v in it) + "}" if isinstance(it, (list, tuple))
+                          else str(it) for it in items) + "}"
+
+
+def write_config(out: Path, plan: dict[str, Any]) -> Path:
+    die, core = plan["die"], plan["core"]
+    pitch = 10 * template.SITE_WIDTH * 2  # 9.6 um: straps over every ~10 sites
+    cfg = {
+        "TECH_LEF": str(TECH_LEF), "LIB_LEF": str(LEF), "VERILOG": str(out / f"{out.name}.v"),
+        "TOP": plan["block"], "SITE": template.SITE_NAME,
+        "DIE": _tcl_list(die), "CORE": _tcl_list(core),
+        "VDDL_ROW": _tcl_list(plan["vddl_row"]), "VDDL_PIN": int(plan["vddl_pin"]),
+        "VDDL_BRIDGES": _tcl_list(plan["vddl_bridges"]),
+        "VDDL_Y": template.VDDL_TRACK_Y, "VDDL_W": template.VDDL_TRACK_WIDTH,
+        "SUPPLY_PINS": _tcl_list(["VDD", "VSS"] + (["VDDL"] if plan["vddl_pin"] else [])),
+        "RAIL_W": template.RAIL_WIDTH, "ROW_H": template.CELL_HEIGHT, "STRAP_PITCH": pitch, "STRAP_OFFSET": pitch / 2,
+        "DENSITY": 0.6, "VDD_FILL": _tcl_list(plan["vdd_fill"]), "OUT_DIR": str(out),
+    }
+    p = out / "config.tcl"
+    p.write_text("".join(f"set {k} {v if str(v).startswith('{') else '{' + str(v) + '}'}\n"
+                         for k, v in cfg.items()))
+    return p
+
+
+def place_and_route(out: Path, plan: dict[str, Any]) -> dict[str, Any]:
+    cfg = write_config(out, plan)
+    env = dict(os.environ, BLOCK_CONFIG=str(cfg))
+    log = out / "openroad.log"
+    t0 = time.time()
+    with log.open("w") as fh:
+        proc = subprocess.run([OPENROAD, "-exit", "-no_init", "-threads", "2",
+                               str(REPO / "block" / "flow.tcl")],
+                              stdout=fh, stderr=subprocess.STDOUT, env=env, cwd=out)
+    text = log.read_text(errors="replace")
+    m = re.search(r"LHC_ROUTE_VIOLATIONS (\d+)", text)
+    if proc.returncode != 0 or not m:
+        tail = "\n".join(text.splitlines()[-25:])
+        raise RuntimeError(f"OpenROAD failed (exit {proc.returncode}); {log}:\n{tail}")
+    return {"route_violations": int(m.group(1)), "openroad_s": round(time.time() - t0, 1)}
+
+
+def merge(out: Path, top: str) -> Path:
+    gds = out / f"{out.name}.gds"
+    subprocess.run([KIT_PYTHON, str(REPO / "block" / "merge.py"), "--def", str(out / f"{top}.def"),
+                    "--tech-lef", str(TECH_LEF), "--lef", str(LEF), "--cells", str(GDS),
+                    "--top", top, "-o", str(gds)], check=True, cwd=REPO)
+    return gds
+
+
+def check(out: Path, gds: Path, top: str) -> dict[str, Any]:
+    from verify.drc import run_drc
+    from block.lvs import run_block_lvs
+    t0 = time.time()
+    drc = run_drc(gds, top, out / "drc")
+    t1 = time.time()
+    lvs = run_block_lvs(gds, top, out / f"{out.name}.cdl", out / "lvs")
+    return {"drc": dict(drc), "drc_total": sum(drc.values()), "drc_s": round(t1 - t0, 1),
+            "lvs_match": lvs, "lvs_s": round(time.time() - t1, 1)}
+
+
+def run(which: str, do_check: bool = True, rebuild: bool = True) -> dict[str, Any]:
+    t0 = time.time()
+    out = BUILD / which
+    if out.exists():
+        shutil.rmtree(out)
+    if rebuild or not LEF.exists():
+        build_library()
+    b = netlist.write(which, out, LEF)
+    plan = json.loads((out / f"{which}.json").read_text())
+    res: dict[str, Any] = {"block": b.name, "instances": len(b.insts), "die": plan["die"],
+                           "cells": plan["cells"], "notes": plan["notes"]}
+    res.update(place_and_route(out, plan))
+    gds = merge(out, b.name)
+    res["gds"] = str(gds)
+    if do_check:
+        res.update(check(out, gds, b.name))
+    res["total_s"] = round(time.time() - t0, 1)
+    (out / "summary.json").write_text(json.dumps(res, indent=1) + "\n")
+    return res
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("block", choices=sorted(netlist.BLOCKS))
+    ap.add_argument("--no-check", action="store_true")
+    ap.add_argument("--no-rebuild", action="store_true", help="reuse build/block/lib")
+    args = ap.parse_args(argv)
+    res = run(args.block, not args.no_check, not args.no_rebuild)
+    print(json.dumps({k: v for k, v in res.items() if k != "cells"}, indent=1))
+    ok = res["route_violations"] == 0 and (args.no_check or (res["drc_total"] == 0 and res["lvs_match"]))
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
