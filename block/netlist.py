@@ -135,15 +135,29 @@ def sensor(lib: dict[str, LibCell]) -> Block:
     b.add("ring_s0", start, **{a: nodes[-1], en: "EN", _single(start, "output"): nodes[0]})
     for i in range(1, RING_STAGES):
         b.add(f"ring_s{i}", inv, A=nodes[i - 1], Y=nodes[i])
-    header = pick(lib, "header")
-    b.add("header", header, **{p: "EN" for p, d in header.pins.items() if d == "input"})
-    conv = pick(lib, "lsconv")
+    row = [f"ring_s{i}" for i in range(RING_STAGES)]
+    try:
+        header = pick(lib, "header")
+    except LookupError:
+        # STAND-IN until the header cell lands: VDDL enters on a block pin
+        header = None
+        b.vddl_pin = True
+        b.notes.append("STAND-IN: no header cell yet; VDDL is a block pin on the Metal2 line")
+    if header is not None:
+        b.add("header", header, **{p: "EN" for p, d in header.pins.items() if d == "input"})
+    try:
+        conv = pick(lib, "lsconv")
+    except LookupError:
+        # STAND-IN until the converter lands: a 1.2 V inverter (same A -> Y shape, no level shift)
+        conv = pick(lib, "inv", "VDD")
+        b.notes.append(f"STAND-IN: no lsconv cell yet; {conv.name} in its place")
     b.add("conv", conv, A=nodes[-1], Y="ringclk")
     # the ring and the header (and the converter when it carries the VDDL line) share the row
-    b.vddl_row = [f"ring_s{i}" for i in range(RING_STAGES)]
     if conv.domain == "VDDL":
-        b.vddl_row.append("conv")
-    b.vddl_row.append("header")
+        row.append("conv")
+    if header is not None:
+        row.append("header")
+    b.vddl_row = row
     _counter(b, lib, "rcnt", "ringclk", "RCNT")
     _counter(b, lib, "fcnt", "REFCLK", "FCNT")
     b.vdd_fill = [c.name for c in lib.values() if c.cell_type == "fill" and c.domain == "VDD"]
