@@ -16,6 +16,13 @@ set tech [ord::get_db_tech]
 set dbu [$tech getDbUnitsPerMicron]
 proc um {v} { return [expr {round($v * $::dbu)}] }
 
+# rows above the VDDL row only hold the upper half of a taller header: remove them, so no
+# VDD cell shares the VDDL row's NWell
+set vddl_row_y [um [lindex [lindex $VDDL_ROW 0] 3]]
+foreach row [$block getRows] {
+  if {[lindex [$row getOrigin] 1] > $vddl_row_y} { odb::dbRow_destroy $row }
+}
+
 # ---- supplies: VDD / VSS by pdngen, VDDL a special net on the cells' Metal2 line (not routed)
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
@@ -51,7 +58,8 @@ set vddl_net [$block findNet VDDL]
 set yc [expr {[lindex [lindex $VDDL_ROW 0] 3] + $VDDL_Y}]
 set vddl_y0 [um [expr {$yc - $VDDL_W / 2.0}]]
 set vddl_y1 [um [expr {$yc + $VDDL_W / 2.0}]]
-set vddl_sw [odb::dbSWire_create $vddl_net ROUTED]
+# (an empty special wire is written as "+ ROUTED ;", which KLayout's DEF reader rejects)
+if {[llength $VDDL_BRIDGES] || $VDDL_PIN} { set vddl_sw [odb::dbSWire_create $vddl_net ROUTED] }
 foreach gap $VDDL_BRIDGES {
   lassign $gap gx0 gx1
   # overlap each neighbour's line by 0.2 um so the wire and the lines merge
@@ -84,6 +92,16 @@ add_pdn_stripe -grid grid -layer Metal4 -width 1.0 -pitch $STRAP_PITCH -offset $
 add_pdn_stripe -grid grid -layer Metal5 -width 1.0 -pitch $STRAP_PITCH -offset $STRAP_OFFSET
 add_pdn_connect -grid grid -layers {Metal1 Metal4}
 add_pdn_connect -grid grid -layers {Metal4 Metal5}
+# blocks (the header) carry VDD/VSS stripes on Metal4: the core straps keep a halo off them
+# and the Metal5 straps land on their stripes
+set blocks {}
+foreach inst [$block getInsts] {
+  if {[[$inst getMaster] getType] eq "BLOCK"} { lappend blocks [$inst getName] }
+}
+if {[llength $blocks]} {
+  define_pdn_grid -macro -name blocks -instances $blocks -halo {1.0 0 1.0 0} -voltage_domains CORE
+  add_pdn_connect -grid blocks -layers {Metal4 Metal5}
+}
 pdngen
 
 # ---- placement of the rest

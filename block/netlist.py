@@ -331,13 +331,16 @@ def floorplan(b: Block, macros: dict[str, tuple[float, float, str]]) -> dict[str
     lv = [n for n in b.vddl_row if _flavour(by_name[n]) == "lv"]
     hv = [n for n in b.vddl_row if _flavour(by_name[n]) != "lv"]
     gap_sites = FLAVOUR_GAP if lv and hv else 0
+    # a block taller than a row (the header: two rows, VSS at both edges) rises above the
+    # VDDL row into rows that are then removed (no VDD cell may share the VDDL NWell)
+    extra_rows = max((int(round(macros[by_name[n].cell.name][1] / ROW)) - 1 for n in b.vddl_row), default=0)
     row_w = sum(_sites(macros[by_name[n].cell.name][0]) for n in b.vddl_row) + gap_sites
     vdd_area = sum(macros[i.cell.name][0] * ROW for i in b.insts if i.name not in b.vddl_row)
     # aspect close to square, at least two VDD rows (an even count)
     best: tuple[float, int, int] | None = None
     for nrows in range(2, 40, 2):
         w_sites = max(row_w, int(-(-vdd_area / (UTILISATION * nrows * ROW) // SITE)))
-        h = (nrows + 1) * ROW
+        h = (nrows + 1 + extra_rows) * ROW
         score = max(w_sites * SITE / h, h / (w_sites * SITE))
         if best is None or score < best[0]:
             best = (score, nrows, w_sites)
@@ -357,10 +360,10 @@ def floorplan(b: Block, macros: dict[str, tuple[float, float, str]]) -> dict[str
     if rest:
         raise ValueError(f"cannot pad the VDDL row by {rest} sites")
     b.vddl_row = lv + hv
-    core = (MARGIN_X, MARGIN_Y, MARGIN_X + w_sites * SITE, MARGIN_Y + (nrows + 1) * ROW)
+    core = (MARGIN_X, MARGIN_Y, MARGIN_X + w_sites * SITE, MARGIN_Y + (nrows + 1 + extra_rows) * ROW)
     die = (0.0, 0.0, core[2] + MARGIN_X, core[3] + MARGIN_Y)
     by_name = {i.name: i for i in b.insts}  # now with the pads
-    x, y = core[0], round(core[3] - ROW, 3)
+    x, y = core[0], round(core[1] + nrows * ROW, 3)
     row: list[tuple[str, str, float, float]] = []
     bridges: list[tuple[float, float]] = []
     for n in b.vddl_row:
@@ -371,7 +374,8 @@ def floorplan(b: Block, macros: dict[str, tuple[float, float, str]]) -> dict[str
         row.append((n, master, round(x, 3), y))
         x += _sites(macros[master][0]) * SITE
     return {"die": [round(v, 3) for v in die], "core": [round(v, 3) for v in core],
-            "rows": nrows + 1, "vddl_row": row, "vddl_bridges": bridges}
+            "rows": nrows + 1, "vddl_row": row, "vddl_bridges": bridges,
+            "rows_removed_above": extra_rows}
 
 
 def plan(b: Block, fp: dict[str, Any]) -> dict[str, Any]:

@@ -31,15 +31,22 @@ LEF = LIBDIR / f"{template.LIBRARY_NAME}.lef"
 GDS = LIBDIR / f"{template.LIBRARY_NAME}.gds"
 TECH_LEF = tech.pdk_root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
 OPENROAD = os.environ.get("OPENROAD_EXE", "openroad")
+STA = os.environ.get("STA_EXE", "sta")
 KIT_PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python")
 
 
 def build_library() -> None:
-    """Every library cell to GDS and the views (LEF, Verilog, Liberty) from the same source,
-    so cells that landed since the last commit of lib/ take part."""
+    """Every library cell to GDS, and the LEF (and Liberty, once its writer exists) from the
+    same source, so cells that landed since lib/ was last committed take part."""
+    from cellkit.views import lef
+    LIBDIR.mkdir(parents=True, exist_ok=True)
     cellbuild.write_library(GDS)
-    subprocess.run([sys.executable, "-m", "cellkit.views", "--out", str(LIBDIR), "--char", str(REPO / "lib")],
-                   cwd=REPO, check=True, stdout=subprocess.DEVNULL)
+    lef.write(LEF)
+    try:
+        from cellkit.views import liberty
+    except ImportError:
+        return
+    liberty.write_all(LIBDIR, REPO / "lib")
 
 
 def _tcl_list(items: list[Any]) -> str:
@@ -103,6 +110,44 @@ def check(out: Path, gds: Path, top: str) -> dict[str, Any]:
             "lvs_match": lvs, "lvs_s": round(time.time() - t1, 1)}
 
 
+def liberty_files() -> list[Path]:
+    """Our Liberty per corner: regenerated beside the LEF when the views write it, else lib/."""
+    fresh = sorted(LIBDIR.glob(f"{template.LIBRARY_NAME}_*.lib"))
+    return fresh or sorted((REPO / "lib").glob(f"{template.LIBRARY_NAME}_*.lib"))
+
+
+def timing(out: Path, b: netlist.Block) -> dict[str, Any]:
+    """OpenSTA per corner on the block netlist. Instances whose cell has no Liberty cell
+    (fills, taps) are left out of the timing netlist and listed."""
+    libs = liberty_files()
+    if not libs:
+        return {"sta": "skipped: no Liberty yet"}
+    res: dict[str, Any] = {}
+    for lib in libs:
+        cells = set(re.findall(r"^\s*cell\s*\(\s*\"?([\w$]+)\"?\s*\)", lib.read_text(), re.M))
+        timed = netlist.Block(b.name, b.inputs, b.outputs, [i for i in b.insts if i.cell.name in cells])
+        dropped = sorted({i.cell.name for i in b.insts if i.cell.name not in cells})
+        v = out / f"{out.name}_sta.v"
+        v.write_text(netlist.verilog(timed))
+        clocks = [f"{i.name}/CLK" for i in timed.insts if "CLK" in i.conns
+                  and not any(j.conns.get("Q") == i.conns["CLK"] for j in timed.insts)]
+        corner = lib.stem[len(template.LIBRARY_NAME) + 1:]
+        log = out / f"sta_{corner}.log"
+        env = dict(os.environ, STA_LIB=str(lib), STA_VERILOG=str(v), STA_TOP=b.name,
+                   STA_CLOCK_PINS=" ".join(clocks))
+        with log.open("w") as fh:
+            subprocess.run([STA, "-exit", "-no_init", str(REPO / "block" / "sta.tcl")],
+                           stdout=fh, stderr=subprocess.STDOUT, env=env, cwd=out)
+        text = log.read_text(errors="replace")
+        wns = re.search(r"LHC_STA_WNS (\S+)", text)
+        whs = re.search(r"LHC_STA_WHS (\S+)", text)
+        errors = re.findall(r"^Error.*$", text, re.M)
+        res[corner] = {"wns_ns": float(wns.group(1)) if wns else None,
+                       "whs_ns": float(whs.group(1)) if whs else None,
+                       "not_in_liberty": dropped, "errors": errors[:5]}
+    return {"sta": res}
+
+
 def run(which: str, do_check: bool = True, rebuild: bool = True) -> dict[str, Any]:
     t0 = time.time()
     out = BUILD / which
@@ -119,6 +164,7 @@ def run(which: str, do_check: bool = True, rebuild: bool = True) -> dict[str, An
     res["gds"] = str(gds)
     if do_check:
         res.update(check(out, gds, b.name))
+        res.update(timing(out, b))
     res["total_s"] = round(time.time() - t0, 1)
     (out / "summary.json").write_text(json.dumps(res, indent=1) + "\n")
     return res

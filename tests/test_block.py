@@ -1,0 +1,98 @@
+"""The sensor block and the every-cell block through the whole flow (block/run.py): cells and
+views from source, OpenROAD place and route, KLayout merge, the kit's DRC (--no_density) and
+LVS against our hand-written CDL, OpenSTA from our Liberty when it exists.
+
+Runs in CI with the rest of tests/ (make test); both blocks run side by side, about a
+minute on 2 cores."""
+from __future__ import annotations
+
+import json
+import os
+import re
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+from typing import Any
+
+import pytest
+
+os.environ["PDK"] = "ihp-sg13g2"
+
+from block import netlist, run  # noqa: E402
+from block.lvs import run_block_lvs  # noqa: E402
+
+BLOCKS = ("everycell", "sensor")
+
+
+@pytest.fixture(scope="module")
+def blocks() -> dict[str, dict[str, Any]]:
+    t0 = time.time()
+    run.build_library()  # once: both blocks then share build/block/lib
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futs = {w: pool.submit(run.run, w, True, False) for w in BLOCKS}
+        res = {w: f.result() for w, f in futs.items()}
+    for w, r in res.items():
+        print(f"\n{w}: {r['instances']} instances, route {r['route_violations']}, DRC {r['drc']}, "
+              f"LVS {'match' if r['lvs_match'] else 'MISMATCH'}, {r['total_s']} s; notes {r['notes']}")
+    print(f"blocks: {time.time() - t0:.0f} s")
+    return res
+
+
+@pytest.mark.parametrize("which", BLOCKS)
+def test_router_clean(blocks: dict[str, dict[str, Any]], which: str) -> None:
+    assert blocks[which]["route_violations"] == 0
+
+
+@pytest.mark.parametrize("which", BLOCKS)
+def test_drc_clean(blocks: dict[str, dict[str, Any]], which: str) -> None:
+    assert blocks[which]["drc"] == {}, f"kit DRC on the merged {which} GDS"
+
+
+@pytest.mark.parametrize("which", BLOCKS)
+def test_lvs_match(blocks: dict[str, dict[str, Any]], which: str) -> None:
+    assert blocks[which]["lvs_match"], f"kit LVS of {which}: see build/block/{which}/lvs/run_lvs.log"
+
+
+def test_everycell_uses_every_row_cell(blocks: dict[str, dict[str, Any]]) -> None:
+    row_cells = {c.name for c in netlist.library().values() if c.row_cell}
+    missing = row_cells - set(blocks["everycell"]["cells"])
+    assert not missing, f"row cells not in the every-cell block: {sorted(missing)}"
+
+
+def test_sensor_vddl_row(blocks: dict[str, dict[str, Any]]) -> None:
+    """The ring (start stage + 6 inverters) sits fixed in the VDDL row, and no VDD cell does."""
+    out = run.BUILD / "sensor"
+    plan = json.loads((out / "sensor.json").read_text())
+    names = [e[0] for e in plan["vddl_row"]]
+    assert [n for n in names if n.startswith("ring_s")] == [f"ring_s{i}" for i in range(7)]
+    text = (out / "lhc_sensor.def").read_text()
+    row_y = round(plan["vddl_row"][0][3] * 1000)
+    in_row = re.findall(rf"^\s*- (\S+) (\S+) .*?\( -?\d+ {row_y} \)", text, re.M)
+    vddl_masters = {e[1] for e in plan["vddl_row"]}
+    stray = [(i, m) for i, m in in_row if m not in vddl_masters]
+    assert in_row and not stray, f"cells in the VDDL row that are not VDDL cells: {stray}"
+    fixed = set(re.findall(r"- (\S+) \S+ \+ FIXED", text))
+    assert set(names) <= fixed
+
+
+def test_lvs_catches_a_swap(blocks: dict[str, dict[str, Any]], tmp_path: Path) -> None:
+    """LVS is not vacuous: input and output of one ring inverter swapped in the schematic fail."""
+    out = run.BUILD / "sensor"
+    cdl = (out / "sensor.cdl").read_text()
+    line = next(ln for ln in cdl.splitlines() if ln.startswith("Xring_s3 "))
+    parts = line.split()
+    parts[1], parts[2] = parts[2], parts[1]
+    bad = tmp_path / "swapped.cdl"
+    bad.write_text(cdl.replace(line, " ".join(parts)))
+    assert not run_block_lvs(out / "sensor.gds", "lhc_sensor", bad, tmp_path / "lvs")
+
+
+def test_everycell_timing(blocks: dict[str, dict[str, Any]]) -> None:
+    sta = blocks["everycell"].get("sta")
+    if not isinstance(sta, dict):
+        pytest.skip(f"OpenSTA: {sta}")
+    for corner, r in sta.items():
+        assert not r["errors"], f"{corner}: {r['errors']}"
+        assert r["wns_ns"] is not None and r["wns_ns"] >= 0, f"{corner}: setup slack {r['wns_ns']}"
+        logic = [c for c in r["not_in_liberty"] if not re.search(r"_(fill|tap)", c)]
+        assert not logic, f"{corner}: logic cells without Liberty: {logic}"
