@@ -45,13 +45,23 @@ foreach n $SUPPLY_PINS {
 
 # ---- the VDDL row: fixed, abutted left to right in the top row (R0: NWell on top, so no
 # other row shares its NWell), the Metal2 line running from cell to cell
-foreach entry $VDDL_ROW {
+proc place_fixed {entry} {
   lassign $entry name master x y
-  set inst [$block findInst $name]
+  set inst [$::block findInst $name]
   $inst setOrient R0
   $inst setLocation [um $x] [um $y]
   $inst setPlacementStatus FIRM  ;# odb FIRM is DEF FIXED
 }
+# blocks first, then no rows (so no followpins, no cells) under them: their own rails abut
+# the row's. cut_rows keeps any row that already holds placed cells, so the cells come after.
+foreach entry $VDDL_ROW {
+  if {[[[$block findInst [lindex $entry 0]] getMaster] getType] eq "BLOCK"} { place_fixed $entry }
+}
+cut_rows -halo_width_x 0 -halo_width_y 0
+foreach entry $VDDL_ROW {
+  if {[[[$block findInst [lindex $entry 0]] getMaster] getType] ne "BLOCK"} { place_fixed $entry }
+}
+
 # the Metal2 line crosses the empty sites between lv and hv cells on a special wire
 set m2 [$tech findLayer Metal2]
 set vddl_net [$block findNet VDDL]
