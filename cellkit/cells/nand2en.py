@@ -5,9 +5,11 @@ EN low stops the ring with Y high. Header supply (VDDL) by default, 1.2 V (VDD) 
 Parameters (um unless said):
     nf       finger count per device: 1 (each input has one NMOS and one PMOS finger)
     wn       NMOS finger width (both series devices): ``Frame.width_min`` .. ``n_width_max``
-             (0.30 .. 0.78 lv, 0.30 .. 0.60 hv at the minimum ring)
+             (0.30 .. 0.81 lv, 0.30 .. 0.63 hv at the minimum ring 0.30;
+             0.51 lv at ring 0.50, 0.54 hv at ring 0.36)
     wp       PMOS finger width (both parallel devices): ``Frame.p_width_min`` ..
-             ``p_width_max`` (0.30/0.305 VDDL .. 1.14 lv, 0.30 .. 0.36 hv at the minimum ring)
+             ``p_width_max`` (0.30, lv VDDL 0.315, .. 1.17 lv, 0.39 hv at the minimum ring 0.30;
+             0.87 lv at ring 0.50, 0.30 hv at ring 0.36)
     l        channel length: 0.13 (lv) or 0.45 (hv) .. 2.0
     ring_w   guard-ring Activ width, template.RING_WIDTH_MIN .. RING_WIDTH_MAX
              (0.30 .. 0.50 lv, 0.30 .. 0.36 hv), an even number of grid steps
