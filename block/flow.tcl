@@ -46,9 +46,9 @@ foreach n $SUPPLY_PINS {
 # ---- the VDDL row: fixed, abutted left to right in the top row (R0: NWell on top, so no
 # other row shares its NWell), the Metal2 line running from cell to cell
 proc place_fixed {entry} {
-  lassign $entry name master x y
+  lassign $entry name master x y orient
   set inst [$::block findInst $name]
-  $inst setOrient R0
+  $inst setOrient $orient
   $inst setLocation [um $x] [um $y]
   $inst setPlacementStatus FIRM  ;# odb FIRM is DEF FIXED
 }
@@ -76,18 +76,18 @@ foreach gap $VDDL_BRIDGES {
   odb::dbSBox_create $vddl_sw $m2 [um [expr {$gx0 - 0.2}]] $vddl_y0 [um [expr {$gx1 + 0.2}]] $vddl_y1 STRIPE
 }
 if {$VDDL_PIN} {
-  # the VDDL line leaves the block on Metal2 at the left die edge: a special wire from the
-  # die edge to the first cell, and a pin on it
-  set x0 [um [lindex $DIE 0]]
-  set x1 [um [lindex [lindex $VDDL_ROW 0] 2]]
-  odb::dbSBox_create $vddl_sw $m2 $x0 $vddl_y0 [expr {$x1 + [um 0.2]}] $vddl_y1 STRIPE
+  # the VDDL pin: a Metal2 wire from the top die edge down onto the line of a VDDL fill
+  set px [um $VDDL_PIN_X]
+  set hw [um [expr {$VDDL_W / 2.0}]]
+  set y_top [um [lindex $DIE 3]]
+  odb::dbSBox_create $vddl_sw $m2 [expr {$px - $hw}] $vddl_y0 [expr {$px + $hw}] $y_top STRIPE
   set bp [odb::dbBPin_create [$block findBTerm VDDL]]
-  odb::dbBox_create $bp $m2 $x0 $vddl_y0 [expr {$x0 + [um 1.0]}] $vddl_y1
+  odb::dbBox_create $bp $m2 [expr {$px - $hw}] [expr {$y_top - [um 1.0]}] [expr {$px + $hw}] $y_top
   $bp setPlacementStatus FIRM
 }
 
-# the fixed VDDL cells fill their row but for the lv/hv gaps: block those for placement
-set row_y [um [lindex [lindex $VDDL_ROW 0] 3]]
+# the fixed VDDL cells fill their row segment but for the lv/hv gap: block it for placement
+set row_y $vddl_row_y
 set row_h [um $ROW_H]
 foreach gap $VDDL_BRIDGES {
   lassign $gap gx0 gx1
@@ -120,9 +120,11 @@ place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 1.0
 global_placement -density $DENSITY -pad_left 1 -pad_right 1
 detailed_placement
 filler_placement $VDD_FILL
-# filler_placement ignores blockages: take its fills out of the VDDL row again
+# filler_placement ignores blockages: take its fills out of the VDDL row's lv/hv gap again
+set vddl_end [um $VDDL_END]
 foreach inst [$block getInsts] {
-  if {[string match "FILLER_*" [$inst getName]] && [lindex [$inst getLocation] 1] == $row_y} {
+  lassign [$inst getLocation] fx fy
+  if {[string match "FILLER_*" [$inst getName]] && $fy == $row_y && $fx < $vddl_end} {
     odb::dbInst_destroy $inst
   }
 }

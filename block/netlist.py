@@ -47,7 +47,15 @@ class LibCell:
 
     @property
     def domain(self) -> str:
+        """VDDL, VDD, or SPLIT for a converter (VDDL frame on its left, VDD frame on its right:
+        it ends the VDDL row segment)."""
+        if self.cell_type == "lsconv":
+            return "SPLIT"
         return str(getattr(self.params, "domain", "VDD"))
+
+    @property
+    def flavour(self) -> str:
+        return str(getattr(self.params, "flavour", "lv"))
 
     @property
     def row_cell(self) -> bool:
@@ -55,10 +63,12 @@ class LibCell:
         return self.cell_type != "header"
 
 
-def library() -> dict[str, LibCell]:
+def library(available: set[str] | None = None) -> dict[str, LibCell]:
+    """Library cells (only those in ``available``, the LEF's macros, when given)."""
     out: dict[str, LibCell] = {}
     for name, ctype, p in variants():
-        out[name] = LibCell(name, ctype, p, dict(getattr(REGISTRY[ctype], "PINS", {})))
+        if available is None or name in available:
+            out[name] = LibCell(name, ctype, p, dict(getattr(REGISTRY[ctype], "PINS", {})))
     return out
 
 
@@ -152,8 +162,8 @@ def sensor(lib: dict[str, LibCell]) -> Block:
         conv = pick(lib, "inv", "VDD")
         b.notes.append(f"STAND-IN: no lsconv cell yet; {conv.name} in its place")
     b.add("conv", conv, A=nodes[-1], Y="ringclk")
-    # the ring and the header (and the converter when it carries the VDDL line) share the row
-    if conv.domain == "VDDL":
+    # the ring and the header (and the converter, which carries the VDDL line in) share the row
+    if conv.domain == "SPLIT":
         row.append("conv")
     if header is not None:
         row.append("header")
@@ -181,8 +191,9 @@ def everycell(lib: dict[str, LibCell]) -> Block:
                       if not (schematic.CDL_DIR / f"lhc_{c.cell_type}.cdl").exists()})
     if unready:  # a cell module landed without its schematic yet: say so, do not guess
         b.notes.append(f"left out (no hand-written CDL yet): {', '.join(unready)}")
-    for domain in ("VDDL", "VDD"):
-        prev: str | None = None
+    vddl_out: str | None = None
+    prev: str | None = None  # the chain runs through the VDDL cells, the converters, then VDD
+    for domain in ("VDDL", "SPLIT", "VDD"):
         for c in lib.values():
             if not c.row_cell or c.domain != domain or c.cell_type in unready:
                 continue
@@ -192,8 +203,11 @@ def everycell(lib: dict[str, LibCell]) -> Block:
             conns: dict[str, str] = {}
             for p, d in c.pins.items():
                 if d == "input":
-                    # the chain enters a flop on its clock, any other cell on its first input
-                    if prev is not None and (c.cell_type != "dfrn" or p == "CLK"):
+                    # the chain enters a flop on its clock, any other cell on its first input;
+                    # a converter always takes a VDDL-domain signal
+                    if domain == "SPLIT" and vddl_out:
+                        conns[p] = vddl_out
+                    elif prev is not None and (c.cell_type != "dfrn" or p == "CLK"):
                         conns[p], prev = prev, None
                     else:
                         conns[p] = new_input()
@@ -205,8 +219,10 @@ def everycell(lib: dict[str, LibCell]) -> Block:
             if outs:
                 prev = conns[outs[0]]
             b.add(iname, c, **conns)
-            if domain == "VDDL":
+            if domain != "VDD":
                 b.vddl_row.append(iname)
+        if domain == "VDDL":
+            vddl_out, prev = prev, None
     b.vdd_fill = [c.name for c in lib.values() if c.cell_type == "fill" and c.domain == "VDD"]
     return b
 
@@ -311,34 +327,41 @@ def _sites(w: float) -> int:
     return int(round(w / SITE))
 
 
-def _flavour(i: Inst) -> str:
-    return str(getattr(i.cell.params, "flavour", "lv"))
-
-
 def floorplan(b: Block, macros: dict[str, tuple[float, float, str]]) -> dict[str, Any]:
-    """Rows: an odd count, so the top row is unflipped (R0, NWell on top) and no VDD row
-    shares the VDDL row's NWell (the row below shares only its VSS rail). The VDDL row is the
-    top row, filled end to end by VDDL cells (padded with VDDL fills), so no VDD cell sits in
-    it; the other rows take the VDD cells at UTILISATION.
+    """Rows: an odd count of VDD rows plus the VDDL row on top, unflipped (R0, NWell on top),
+    so the row below shares only its VSS rail with it; rows above it (where a two-row header
+    rises) are removed, so no VDD cell shares the VDDL NWell.
 
-    lv and hv cells have their well edges at different heights and do not abut (NW.e1/NW.f1
-    at the seam): the VDDL row holds the lv cells, the pads, FLAVOUR_GAP empty sites, then the
-    hv cells; the Metal2 line is bridged over the gap by a special wire (``vddl_bridges``)."""
+    The VDDL row, left to right:
+      converters of the hv flavour, mirrored (their VDDL frame faces right) | the header and
+      hv VDDL cells | FLAVOUR_GAP empty sites (lv and hv frames do not abut: their well edges
+      differ; the Metal2 line crosses on a special wire) | lv VDDL cells | lv converters.
+    After an lv converter (its VDD frame faces right) the row is free for VDD cells; without
+    one, the row is padded to the core edge with VDDL fills."""
     by_name = {i.name: i for i in b.insts}
     for i in b.insts:
         if i.cell.name not in macros:
             raise LookupError(f"{i.cell.name} is not in the LEF")
-    lv = [n for n in b.vddl_row if _flavour(by_name[n]) == "lv"]
-    hv = [n for n in b.vddl_row if _flavour(by_name[n]) != "lv"]
-    gap_sites = FLAVOUR_GAP if lv and hv else 0
-    # a block taller than a row (the header: two rows, VSS at both edges) rises above the
-    # VDDL row into rows that are then removed (no VDD cell may share the VDDL NWell)
+
+    def width(n: str) -> int:
+        return _sites(macros[by_name[n].cell.name][0])
+
+    split = [n for n in b.vddl_row if by_name[n].cell.domain == "SPLIT"]
+    left_exit = [n for n in split if by_name[n].cell.flavour != "lv"]
+    right_exit = [n for n in split if by_name[n].cell.flavour == "lv"]
+    if len(left_exit) > 1 or len(right_exit) > 1:
+        raise ValueError(f"one converter per flavour in the VDDL row, got {split}")
+    body = [n for n in b.vddl_row if n not in split]
+    hv = sorted((n for n in body if by_name[n].cell.flavour != "lv"),
+                key=lambda n: by_name[n].cell.row_cell)  # the header first
+    lv = [n for n in body if by_name[n].cell.flavour == "lv"]
+    gap_sites = FLAVOUR_GAP if (lv or right_exit) and (hv or left_exit) else 0
     extra_rows = max((int(round(macros[by_name[n].cell.name][1] / ROW)) - 1 for n in b.vddl_row), default=0)
-    row_w = sum(_sites(macros[by_name[n].cell.name][0]) for n in b.vddl_row) + gap_sites
+    row_w = sum(width(n) for n in b.vddl_row) + gap_sites
+    # VDD cells: their area sets the rows; the top row right of an lv converter holds some too
     vdd_area = sum(macros[i.cell.name][0] * ROW for i in b.insts if i.name not in b.vddl_row)
-    # aspect close to square, at least two VDD rows (an even count)
     best: tuple[float, int, int] | None = None
-    for nrows in range(2, 40, 2):
+    for nrows in range(2, 40, 2):  # an even count of VDD rows: the VDDL row is then R0
         w_sites = max(row_w, int(-(-vdd_area / (UTILISATION * nrows * ROW) // SITE)))
         h = (nrows + 1 + extra_rows) * ROW
         score = max(w_sites * SITE / h, h / (w_sites * SITE))
@@ -346,36 +369,47 @@ def floorplan(b: Block, macros: dict[str, tuple[float, float, str]]) -> dict[str
             best = (score, nrows, w_sites)
     assert best is not None
     _, nrows, w_sites = best
-    # pad the lv part of the VDDL row to the core width with VDDL fills, largest first
-    fills = sorted(((_sites(macros[c.name][0]), c) for c in library().values()
-                    if c.cell_type == "fill" and c.domain == "VDDL" and getattr(c.params, "flavour", "lv") == "lv"),
-                   key=lambda t: -t[0])
-    rest, k = w_sites - row_w, 0
-    for n, c in fills:
-        while rest >= n:
-            name = f"pad_vddl{k}"
-            b.add(name, c)
-            lv.append(name)
-            rest, k = rest - n, k + 1
-    if rest:
-        raise ValueError(f"cannot pad the VDDL row by {rest} sites")
-    b.vddl_row = lv + hv
+    if not right_exit:
+        fills = sorted(((_sites(macros[c.name][0]), c) for c in library().values()
+                        if c.cell_type == "fill" and c.domain == "VDDL" and c.flavour == "lv"),
+                       key=lambda t: -t[0])
+        rest, k = w_sites - row_w, 0
+        for n, c in fills:
+            while rest >= n:
+                name = f"pad_vddl{k}"
+                b.add(name, c)
+                lv.append(name)
+                rest, k = rest - n, k + 1
+        if rest:
+            raise ValueError(f"cannot pad the VDDL row by {rest} sites")
+    order = left_exit + hv + lv + right_exit
+    b.vddl_row = order
     core = (MARGIN_X, MARGIN_Y, MARGIN_X + w_sites * SITE, MARGIN_Y + (nrows + 1 + extra_rows) * ROW)
     die = (0.0, 0.0, core[2] + MARGIN_X, core[3] + MARGIN_Y)
     by_name = {i.name: i for i in b.insts}  # now with the pads
     x, y = core[0], round(core[1] + nrows * ROW, 3)
-    row: list[tuple[str, str, float, float]] = []
+    row: list[tuple[str, str, float, float, str]] = []
     bridges: list[tuple[float, float]] = []
-    for n in b.vddl_row:
-        if n == (hv[0] if hv else None) and gap_sites:
+    first_lv = (lv + right_exit)[0] if (lv or right_exit) else None
+    for n in order:
+        if n == first_lv and gap_sites:
             bridges.append((round(x, 3), round(x + gap_sites * SITE, 3)))
             x += gap_sites * SITE
         master = by_name[n].cell.name
-        row.append((n, master, round(x, 3), y))
-        x += _sites(macros[master][0]) * SITE
+        orient = "MY" if n in left_exit else "R0"
+        row.append((n, master, round(x, 3), y, orient))
+        x += width(n) * SITE
+    # a VDDL block pin comes down from the top die edge on Metal2 onto the line of a VDDL
+    # fill (nothing else on Metal2 there)
+    pin_x = None
+    if b.vddl_pin:
+        fill = next((e for e in row if by_name[e[0]].cell.cell_type == "fill"), None)
+        if fill is None:
+            raise ValueError("a VDDL block pin needs a VDDL fill cell in the row")
+        pin_x = round(fill[2] + _sites(macros[fill[1]][0]) * SITE / 2, 3)
     return {"die": [round(v, 3) for v in die], "core": [round(v, 3) for v in core],
             "rows": nrows + 1, "vddl_row": row, "vddl_bridges": bridges,
-            "rows_removed_above": extra_rows}
+            "rows_removed_above": extra_rows, "vddl_end": round(x, 3), "vddl_pin_x": pin_x}
 
 
 def plan(b: Block, fp: dict[str, Any]) -> dict[str, Any]:
@@ -388,8 +422,12 @@ BLOCKS = {"sensor": sensor, "everycell": everycell}
 
 
 def write(which: str, out: Path, lef: Path) -> Block:
-    b = BLOCKS[which](library())
-    fp = floorplan(b, lef_macros(lef))
+    macros = lef_macros(lef)
+    b = BLOCKS[which](library(set(macros)))
+    absent = sorted(n for n, _, _ in variants() if n not in macros)
+    if absent:
+        b.notes.append(f"left out (no LEF view could be written): {', '.join(absent)}")
+    fp = floorplan(b, macros)
     out.mkdir(parents=True, exist_ok=True)
     (out / f"{which}.v").write_text(verilog(b))
     (out / f"{which}.cdl").write_text(cdl(b))

@@ -35,18 +35,28 @@ STA = os.environ.get("STA_EXE", "sta")
 KIT_PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python")
 
 
-def build_library() -> None:
+def build_library() -> list[str]:
     """Every library cell to GDS, and the LEF (and Liberty, once its writer exists) from the
-    same source, so cells that landed since lib/ was last committed take part."""
-    from cellkit.views import lef
+    same source, so cells that landed since lib/ was last committed take part. A cell whose
+    LEF view cannot be written is left out of the LEF (returned, and reported by the blocks)."""
+    from cellkit.cells import variants
+    from cellkit.views import geometry, lef
     LIBDIR.mkdir(parents=True, exist_ok=True)
     cellbuild.write_library(GDS)
-    lef.write(LEF)
+    geos, broken = [], []
+    for name, _, _ in variants():
+        try:
+            geos.append(geometry.geometry(name))
+        except Exception as e:  # noqa: BLE001 - a cell mid-edit elsewhere must not stop the flow
+            broken.append(f"{name}: {e}")
+    LEF.write_text(lef.lef_text(geos))
+    (LIBDIR / "lef_broken.txt").write_text("".join(f"{b}\n" for b in broken))
     try:
         from cellkit.views import liberty
     except ImportError:
-        return
+        return broken
     liberty.write_all(LIBDIR, REPO / "lib")
+    return broken
 
 
 def _tcl_list(items: list[Any]) -> str:
@@ -62,7 +72,8 @@ def write_config(out: Path, plan: dict[str, Any]) -> Path:
         "TOP": plan["block"], "SITE": template.SITE_NAME,
         "DIE": _tcl_list(die), "CORE": _tcl_list(core),
         "VDDL_ROW": _tcl_list(plan["vddl_row"]), "VDDL_PIN": int(plan["vddl_pin"]),
-        "VDDL_BRIDGES": _tcl_list(plan["vddl_bridges"]),
+        "VDDL_BRIDGES": _tcl_list(plan["vddl_bridges"]), "VDDL_END": plan["vddl_end"],
+        "VDDL_PIN_X": plan["vddl_pin_x"] if plan["vddl_pin_x"] is not None else 0,
         "VDDL_Y": template.VDDL_TRACK_Y, "VDDL_W": template.VDDL_TRACK_WIDTH,
         "SUPPLY_PINS": _tcl_list(["VDD", "VSS"] + (["VDDL"] if plan["vddl_pin"] else [])),
         "RAIL_W": template.RAIL_WIDTH, "ROW_H": template.CELL_HEIGHT, "STRAP_PITCH": pitch, "STRAP_OFFSET": pitch / 2,
