@@ -48,7 +48,10 @@ class LsconvParams:
 
 CELL_TYPE = "lsconv"
 PARAMS = LsconvParams
-VARIANTS = {"lsconv_1": LsconvParams()}
+# lsconv_1_hv: for an hv ring row (same flavour on the VDDL side, so wells and ThickGateOx
+# continue across the abutment)
+VARIANTS = {"lsconv_1": LsconvParams(),
+            "lsconv_1_hv": LsconvParams(wn=0.6, wp=0.39, l=0.45, flavour="hv")}
 KIT_CELL: dict[str, str] = {}
 PINS = {"A": "input", "Y": "output"}
 FUNCTION = {"Y": "A"}
