@@ -5,7 +5,7 @@ Parameters (um unless said):
              its drain at VDDL; inner nodes N1..N<stages-1>)
     nf       finger positions per stage, 1..NF_MAX; every position is two fingers (one in
              each template row), so a stage is 2 * nf * w wide in total
-    w        finger width, from one contact with its enclosure up to ``w_max`` (2.52 at the
+    w        finger width, from one contact with its enclosure up to ``w_max`` (2.525 at the
              minimum ring)
     l        channel length, 0.45 (Gat.a3) .. 2.0
     bias     "zero_vgs": gate = source = body per stage (off-biased leakage device);
