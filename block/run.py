@@ -50,6 +50,8 @@ def build_library() -> list[str]:
         except Exception as e:  # noqa: BLE001 - a cell mid-edit elsewhere must not stop the flow
             broken.append(f"{name}: {e}")
     LEF.write_text(lef.lef_text(geos))
+    from block import lefupper  # WORKAROUND: upper metals the LEF writer leaves out
+    lefupper.augment(LEF, GDS)
     (LIBDIR / "lef_broken.txt").write_text("".join(f"{b}\n" for b in broken))
     try:
         from cellkit.views import liberty
