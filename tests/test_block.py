@@ -66,8 +66,11 @@ def test_sensor_vddl_row(blocks: dict[str, dict[str, Any]]) -> None:
     names = [e[0] for e in plan["vddl_row"]]
     assert [n for n in names if n.startswith("ring_s")] == [f"ring_s{i}" for i in range(7)]
     text = (out / "lhc_sensor.def").read_text()
+    comps = text[text.index("\nCOMPONENTS"):text.index("END COMPONENTS")]
     row_y = round(plan["vddl_row"][0][3] * 1000)
-    in_row = re.findall(rf"^\s*- (\S+) (\S+) .*?\( -?\d+ {row_y} \)", text, re.M)
+    end_x = round(plan["vddl_end"] * 1000)  # right of a converter the row takes VDD cells
+    in_row = [(i, m) for i, m, x in re.findall(rf"^\s*- (\S+) (\S+) .*?\( (-?\d+) {row_y} \)", comps, re.M)
+              if int(x) < end_x]
     vddl_masters = {e[1] for e in plan["vddl_row"]}
     stray = [(i, m) for i, m in in_row if m not in vddl_masters]
     assert in_row and not stray, f"cells in the VDDL row that are not VDDL cells: {stray}"
