@@ -6,7 +6,7 @@ the clock does. QN = !Q (a ripple stage is D = QN, clocked by the previous stage
 
 Parameters (um unless said):
     drive    finger count of each output inverter (Q and QN), 1..4
-    l        channel length of every device, 0.13..0.50 (lv)
+    l        channel length of every device, 0.13..0.50 (lv), a multiple of 0.01
     ring_w   guard-ring Activ width, template.RING_WIDTH_MIN..RING_WIDTH_MAX["lv"]
              (0.30..0.50), an even number of grid steps
     domain   "VDD" only
@@ -83,7 +83,7 @@ def check(p: DfrnParams) -> Frame:
     r = ranges(p)
     check_range("drive", p.drive, *r["drive"])
     check_range("l", p.l, *r["l"])
-    check_grid("l", p.l)
+    check_grid("l", p.l, 2)  # gate contacts are centred on the gate: l/2 must be on grid
     frame.check_widths(WN, WP)
     return frame
 
@@ -132,7 +132,7 @@ def sweep(rng: random.Random) -> DfrnParams:
     """A random valid parameter set."""
     ring_w = grid_uniform(rng, template.RING_WIDTH_MIN, template.RING_WIDTH_MAX["lv"], 2)
     return DfrnParams(drive=rng.randint(1, DRIVE_MAX),
-                      l=grid_uniform(rng, template.flavour("lv").l_min, L_MAX), ring_w=ring_w)
+                      l=grid_uniform(rng, template.flavour("lv").l_min, L_MAX, 2), ring_w=ring_w)
 
 
 def extremes() -> list[DfrnParams]:
