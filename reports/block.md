@@ -62,6 +62,10 @@ swapped fails LVS (the check is not vacuous).
   `lhc_inv_1_vdd` as a marked STAND-IN converter (summary `notes`), and the every-cell block
   lacks both converters (`test_everycell_uses_every_row_cell` fails on purpose). The flow
   already places a converter at the end of the VDDL segment (hv one mirrored at its start).
+  Tried with a throw-away patch (outside the repo) that only drops lsconv's unlabelled
+  Metal1 pin-purpose shapes when its LEF view is read (the GDS is unchanged): the sensor with the
+  real lhc_lsconv_1 (91.2 x 100.8 um) and the every-cell block with both converters (lhc_lsconv_1_hv
+  mirrored at the row start) were both 0 router violations, 0 DRC, LVS match.
 - **Liberty**: no `lib/*.lib` yet; the OpenSTA step and `test_everycell_timing` skip. The step
   was exercised against a throw-away scalar Liberty (not committed).
 - The top Makefile needs `-include block/block.mk` (not my file).
