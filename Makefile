@@ -8,6 +8,7 @@ JOBS ?= $(shell nproc)
 
 .PHONY: setup all cells views test check clean
 -include sensor/sensor.mk
+-include block/block.mk
 
 # venv on top of the EDA Python (it carries the klayout module the kit decks use)
 $(VENV)/.done: Makefile

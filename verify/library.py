@@ -103,12 +103,28 @@ def build_all(out: Path, seed: int, n_random: int,
     return gds, all_cases, sorted(groups)
 
 
+def has_devices(netlist: str) -> bool:
+    return any(line.strip()[:1].upper() in ("M", "X", "R", "C", "D", "Q")
+               for line in netlist.splitlines() if not line.startswith("."))
+
+
 def check_lvs(gds: Path, all_cases: list[Case], out: Path, jobs: int) -> dict[str, bool]:
+    """LVS verdict per cell. The kit deck extracts no circuit from a cell without devices
+    (fill, tap), so such a cell's schematic (supply ports only) is checked by the cell's own
+    ``supply_problems`` connectivity check instead: rails separate, every tap on its supply."""
+    layout = kdb.Layout()
+    layout.read(str(gds))
+
     def one(c: Case) -> tuple[str, bool]:
+        netlist = render(c.cell_type, c.name, c.params)
+        if not has_devices(netlist):
+            problems = REGISTRY[c.cell_type].supply_problems(
+                layout, layout.cell(c.name), getattr(c.params, "domain", "VDD"))
+            return c.name, not problems
         run_dir = out / "lvs" / c.name
         run_dir.mkdir(parents=True, exist_ok=True)
         net = run_dir / f"{c.name}.cdl"
-        net.write_text(render(c.cell_type, c.name, c.params))
+        net.write_text(netlist)
         return c.name, run_lvs(gds, c.name, net, run_dir)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
