@@ -119,8 +119,18 @@ def drop_texts(cell: kdb.Cell, names: set[str]) -> None:
     """Erase text labels (all layers) whose string is in ``names`` (internal nets of a reused
     sub-cell that would otherwise name a net of the parent)."""
     layout = cell.layout()
+    spots = []
     for li in layout.layer_indexes():
         shapes = cell.shapes(li)
         doomed = [s for s in shapes.each() if s.is_text() and s.text_string in names]
         for s in doomed:
+            spots.append(s.text_pos)
+            shapes.erase(s)
+    # the pin-purpose shapes under those labels go too: a pin without a name is no pin
+    for metal in ("Metal1", "Metal2"):
+        li = layout.find_layer(*tech.layer(f"{metal}.pin"))
+        if li is None:
+            continue
+        shapes = cell.shapes(li)
+        for s in [s for s in shapes.each() if any(s.bbox().contains(p) for p in spots)]:
             shapes.erase(s)
