@@ -41,10 +41,13 @@ from . import extract
 REPO = Path(__file__).resolve().parent.parent
 DESIGN_JSON = REPO / "sensor" / "design.json"
 # Used only when sensor/design.json does not state the band; reported whenever it is used.
-FALLBACK_VDDL_BAND = (0.5, 0.9)
+# Not a measured value (the low end matches cellkit/char's VDDL placeholder, 0.60 V).
+FALLBACK_VDDL_BAND = (0.6, 0.9)
 MOS_CORNERS = ("tt", "ss")
 HIGH, LOW = 0.8, 0.2  # output level limits, fraction of the output's supply
-STEP = 50e-9  # time per truth-table row: the low-VDDL, ss, -40 C corner is slow
+# Time per truth-table row. The check is the function (levels after settling), not speed:
+# hv gates at the low VDDL end, ss, -40 C, take hundreds of ns (the ring is slow by design).
+STEP = 1e-6
 EDGE = 100e-12
 C_LOAD = 2e-15
 R_PULL = 10e6
@@ -69,6 +72,8 @@ def parse_function(text: str) -> Callable[[dict[str, int]], int]:
 
     def take() -> str:
         nonlocal pos
+        if pos >= len(tokens):
+            raise ValueError(f"unexpected end of function {text!r}")
         pos += 1
         return tokens[pos - 1]
 
@@ -137,9 +142,17 @@ def vddl_band() -> tuple[tuple[float, float], str]:
     """
     if DESIGN_JSON.exists():
         data = json.loads(DESIGN_JSON.read_text())
+        # a band per corner: {"vddl_band": {"tt_1p20V_27C": [lo, hi], ...}}: all of them
+        per = data.get("vddl_band") if isinstance(data, dict) else None
+        if isinstance(per, dict) and not ({"min", "max", "low", "high", "lo", "hi"} & set(per)):
+            bands = [b for b in (_find_band({"band": v}) for v in per.values()) if b]
+            if bands:
+                return ((min(b[0] for b in bands), max(b[1] for b in bands)),
+                        f"sensor/{DESIGN_JSON.name} (union of the per-corner bands)")
         found = _find_band(data)
         if found:
-            return found, str(DESIGN_JSON.relative_to(REPO))
+            return found, f"sensor/{DESIGN_JSON.name}"
+
     return FALLBACK_VDDL_BAND, "FALLBACK_VDDL_BAND (sensor/design.json missing or without a band)"
 
 
@@ -169,14 +182,32 @@ def _find_band(node: Any) -> tuple[float, float] | None:
 
 
 def pin_supply(mod: ModuleType, p: Any, pin: str) -> str:
-    """The supply net a pin's levels refer to: the module's ``PIN_SUPPLY`` (dict or function
-    of the parameters) when it has one, else the cell's domain tag."""
+    """The supply net a pin's levels refer to.
+
+    1. the module's ``PIN_SUPPLY`` (dict, or function of the parameters) when it has one;
+    2. the cell's domain tag (``p.domain``);
+    3. a cell without a domain tag is a 1.2 V cell (ties), unless its hand-written CDL has
+       a VDDL port: then it is a converter, inputs on VDDL and outputs on VDD.
+    """
     table = getattr(mod, "PIN_SUPPLY", None)
     if callable(table):
         table = table(p)
     if isinstance(table, dict) and pin in table:
         return table[pin]
-    return getattr(p, "domain", "VDD")
+    domain = getattr(p, "domain", None)
+    if domain:
+        return domain
+    if mod.PINS.get(pin) == "input" and _cdl_has_vddl(mod.CELL_TYPE):
+        return "VDDL"
+    return "VDD"
+
+
+def _cdl_has_vddl(cell_type: str) -> bool:
+    path = REPO / "cdl" / f"lhc_{cell_type}.cdl"
+    if not path.exists():
+        return False
+    body = "\n".join(l for l in path.read_text().splitlines() if not l.startswith("*"))
+    return re.search(r"\bVDDL\b", body) is not None
 
 
 # ------------------------------------------------------------------ checks
@@ -275,7 +306,7 @@ def deck(sub: extract.Subckt, mod: ModuleType, p: Any, corner: str, vddl: float 
                 if r == 0:
                     pts.append(f"0 {v}")
                 else:
-                    pts += [f"{r * STEP:.4g} {level * rows[r - 1][pin]}", f"{r * STEP + EDGE:.4g} {v}"]
+                    pts += [f"{r * STEP:.9g} {level * rows[r - 1][pin]}", f"{r * STEP + EDGE:.9g} {v}"]
             lines.append(f"V{pin} {pin} 0 PWL({' '.join(pts)})")
         for o in outs:
             lines.append(f"Cl{o} {o} 0 {C_LOAD}")
@@ -340,11 +371,19 @@ def run_jobs(jobs: list[tuple], workers: int | None = None) -> list[Run]:
         name = f"truth_{tag}{sub.name}_{corner}_{'vdd' if v is None else f'{v:.3f}'}"
         decks.append((text, name))
         meta.append((sub, mod, corner, v, temps, checks))
-    t0 = time.time()
-    results = spice.run_many(decks, workers=workers)
-    dt = (time.time() - t0) / max(1, len(decks))
+    def timed(item: tuple[str, str]) -> tuple[dict, float]:
+        t = time.time()
+        try:
+            res = spice.run_deck(*item)
+        except spice.SpiceError as e:
+            res = {"_message": str(e)}
+        return res, time.time() - t
+
+    n = workers or os.cpu_count() or 2
+    with ThreadPoolExecutor(max_workers=n) as pool:
+        results = list(pool.map(timed, decks))
     runs = []
-    for (sub, mod, corner, v, temps, checks), res in zip(meta, results):
+    for (sub, mod, corner, v, temps, checks), (res, dt) in zip(meta, results):
         fails = evaluate(res, checks, mod, temps)
         if kind_of(mod) == "dc":
             fails += dc_netlist_failures(sub, v)
@@ -451,6 +490,8 @@ def main(argv: list[str] | None = None) -> int:
     for r in runs:
         for f in r.failures[:6]:
             print(f"FAIL {r.cell} {r.corner} vddl={r.vddl}: {f}")
+    slow = sorted(runs, key=lambda r: -r.seconds)[:5]
+    print("slowest decks: " + ", ".join(f"{r.cell} {r.corner} {r.vddl}: {r.seconds:.1f} s" for r in slow))
     print(f"stage times: extract {times['extract']} s, simulate {times['simulate']} s "
           f"({len(runs)} decks, {args.jobs} jobs)")
     args.json.parent.mkdir(parents=True, exist_ok=True)
