@@ -128,6 +128,13 @@ def lvs_cases() -> list[tuple[str, str, str, Any, kdb.Layout, kdb.Cell, bool]]:
         cell = faults.fresh(layout, t, p, f"f_swap_{name}")
         what = faults.swap_labels(cell, "A1", "B1")
         cases.append((f"swap: {what}", name, t, p, layout, cell, False))
+    conv = converters()
+    if conv:
+        name, t, p = conv[0]
+        layout = kdb.Layout()
+        cell = faults.fresh(layout, t, p, f"f_domain_{name}")
+        what = faults.tie_vddl_to_vdd(cell)
+        cases.append((f"domain: {what}", name, t, p, layout, cell, False))
     # the good copies of every damaged cell
     for name in sorted({c[1] for c in cases}):
         t, p = next((t, p) for n, t, p in variants() if n == name)
@@ -146,7 +153,12 @@ def lvs_run() -> list[tuple[str, bool, bool]]:
         run_dir = faults.FAULTS / "lvs" / cell.name
         run_dir.mkdir(parents=True, exist_ok=True)
         cdl = run_dir / f"{cell.name}.cdl"
-        cdl.write_text(render(t, cell.name, p))
+        text = render(t, cell.name, p)
+        # a template with a fixed subckt name still names our (renamed) copy
+        m = re.search(r"^\.SUBCKT\s+(\S+)", text, re.M | re.I)
+        if m and m.group(1) != cell.name:
+            text = re.sub(rf"\b{re.escape(m.group(1))}\b", cell.name, text)
+        cdl.write_text(text)
         return label, expect, run_lvs(gds, cell.name, cdl, run_dir)
 
     cases = lvs_cases()
@@ -172,6 +184,13 @@ def test_lvs_inner_node_cut(lvs_run: list[tuple[str, bool, bool]]) -> None:
     if not hits:
         pytest.skip("no library cell has an inner node on Metal1 to cut "
                     f"(types: {sorted(REGISTRY)})")
+    assert not any(got for _, _, got in hits)
+
+
+def test_lvs_converter_domain(lvs_run: list[tuple[str, bool, bool]]) -> None:
+    hits = [r for r in lvs_run if r[0].startswith("domain")]
+    if not hits:
+        pytest.skip("no split-level converter in the library yet")
     assert not any(got for _, _, got in hits)
 
 
@@ -231,3 +250,35 @@ def test_lefcheck_size_mismatch() -> None:
     path.write_text(bad)
     res = lefcheck.check(path, layout)
     assert any("SIZE" in f for f in res[m.group(1)]), res[m.group(1)]
+
+
+# ------------------------------------------------------------------ converter domain
+
+def converters() -> list[tuple[str, str, Any]]:
+    """Cells whose inputs are on VDDL and an output on VDD (split-level converters)."""
+    out = []
+    for n, t, p in variants():
+        mod = REGISTRY[t]
+        sup = {pin: truth.pin_supply(mod, p, pin) for pin in mod.PINS}
+        ins = {sup[k] for k, d in mod.PINS.items() if d == "input"}
+        outs = {sup[k] for k, d in mod.PINS.items() if d == "output"}
+        if ins == {"VDDL"} and "VDD" in outs:
+            out.append((n, t, p))
+    return out
+
+
+@pytest.mark.skipif(not converters(), reason="no split-level converter in the library yet")
+def test_converter_input_domain_on_vdd_fails() -> None:
+    """The converter's input stage tied to the 1.2 V rail: the domain check (connectivity of
+    the extracted netlist) fails; the good copy passes it."""
+    for name, t, p in converters():
+        mod = REGISTRY[t]
+        good = extract.extract_variant(name, t, p)
+        assert truth.domain_failures(good, mod, p) == [], name
+        layout = kdb.Layout()
+        cell = faults.fresh(layout, t, p, f"f_domain_{name}")
+        faults.tie_vddl_to_vdd(cell)
+        gds = faults.write(layout, cell.name)
+        bad = extract.extract(gds, cell.name, faults.FAULTS / "extract" / cell.name)
+        fails = truth.domain_failures(bad, mod, p)
+        assert fails and any("VDD'" in f for f in fails), (name, fails)

@@ -198,3 +198,27 @@ def write(layout: kdb.Layout, name: str) -> Path:
     path = FAULTS / f"{name}.gds"
     layout.write(str(path))
     return path
+
+
+# ------------------------------------------------------------------ domain: VDDL -> VDD
+
+def tie_vddl_to_vdd(cell: kdb.Cell) -> str:
+    """Move everything the cell ties to the VDDL line onto the 1.2 V rail: every Via1 on the
+    VDDL track is deleted and its Metal1 pad is joined to the VDD rail by a Metal1 bar (the
+    input domain of a converter then runs from VDD)."""
+    from cellkit import template
+    layout = cell.layout()
+    v1 = _idx(layout, "Via1")
+    m1 = _idx(layout, "Metal1")
+    y = _um(template.VDDL_TRACK_Y)
+    rail = _um(template.CELL_HEIGHT)
+    half = _um(R("V1.a")) // 2
+    pad = _um(R("V1.a") / 2 + R("V1.c"))
+    hits = [s for s in cell.shapes(v1).each() if abs(s.bbox().center().y - y) <= half]
+    if not hits:
+        raise NoSite(f"{cell.name}: no Via1 on the VDDL track")
+    for s in hits:
+        x = s.bbox().center().x
+        cell.shapes(m1).insert(kdb.Box(x - pad, y, x + pad, rail))
+        s.delete()
+    return f"{len(hits)} VDDL Via1 replaced by Metal1 bars to the VDD rail"
