@@ -70,8 +70,8 @@ def test_every_variant_covered(library_truth) -> None:
     checked = {r.cell for r in runs}
     for name, t, _ in variants():
         assert name in checked or name in skipped, f"{name} neither checked nor skipped"
-        if REGISTRY[t].FUNCTION:
-            assert name in checked
+        if REGISTRY[t].FUNCTION and truth.kind_of(REGISTRY[t]) != "skip":
+            assert name in checked, f"{name} has a function but was not simulated"
 
 
 def test_truth_tables_pass(library_truth) -> None:

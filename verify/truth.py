@@ -478,7 +478,7 @@ def table(runs: list[Run]) -> str:
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--types", help="comma-separated cell types (default: all)")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--jobs", type=int, default=int(os.environ.get("LHC_JOBS", os.cpu_count() or 2)))
     ap.add_argument("--json", type=Path, default=REPO / "build" / "truth" / "truth.json")
     args = ap.parse_args(argv)
     band, source = vddl_band()
