@@ -32,22 +32,24 @@ def sequential(cell_type: str) -> dict[str, Any] | None:
     return None
 
 
+SUPPLIES = ("VDD", "VDDL", "VSS")
+
+
+def signal_pins(cell_type: str) -> list[str]:
+    """PINS without supplies (the header lists the VDDL it drives)."""
+    return [p for p in module(cell_type).PINS if p not in SUPPLIES]
+
+
 def inputs(cell_type: str) -> list[str]:
-    return [p for p, d in module(cell_type).PINS.items() if d == "input"]
+    return [p for p in signal_pins(cell_type) if module(cell_type).PINS[p] == "input"]
 
 
 def outputs(cell_type: str) -> list[str]:
-    return [p for p, d in module(cell_type).PINS.items() if d == "output"]
+    return [p for p in signal_pins(cell_type) if module(cell_type).PINS[p] == "output"]
 
 
 def domain(params: Any) -> str:
     return getattr(params, "domain", "VDD")
-
-
-def is_level_shifter(cell_type: str) -> bool:
-    """The split-level converter: input in the VDDL domain, output at VDD."""
-    mod = module(cell_type)
-    return bool(getattr(mod, "LEVEL_SHIFTER", False)) or cell_type in ("lsconv", "slc", "levelshift")
 
 
 def kit_cell(name: str, cell_type: str) -> str | None:

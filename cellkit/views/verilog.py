@@ -28,9 +28,11 @@ def _header(name: str, ports: list[str], ins: list[str], outs: list[str]) -> lis
 def combinational(name: str, cell_type: str) -> str:
     mod = model.module(cell_type)
     ins, outs = model.inputs(cell_type), model.outputs(cell_type)
-    lines = _header(name, list(mod.PINS), ins, outs)
+    lines = _header(name, model.signal_pins(cell_type), ins, outs)
     arcs = []
     for out in outs:
+        if out not in mod.FUNCTION:
+            continue
         node = logic.parse(mod.FUNCTION[out])
         lines.append(f"  assign {out} = {logic.to_verilog(node)};")
         for pin in logic.support(node):
@@ -78,7 +80,7 @@ def flop(name: str, s: dict[str, Any], ports: list[str] | None = None) -> str:
 def cell_text(name: str, cell_type: str) -> str:
     s = model.sequential(cell_type)
     if s is not None:
-        return flop(name, s, list(model.module(cell_type).PINS))
+        return flop(name, s, model.signal_pins(cell_type))
     return combinational(name, cell_type)
 
 

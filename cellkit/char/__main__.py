@@ -1,0 +1,37 @@
+"""Full characterisation: python -m cellkit.char [--corners C ...] [--cells T ...] [-j N]
+
+Writes lib/char_<corner>.json (merged with the committed one when only some cells are
+re-run), then the Liberty files with python -m cellkit.views.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+from . import corners, results, simulate
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--corners", nargs="*", default=None)
+    ap.add_argument("--cells", nargs="*", default=None, help="cell types or library cell names")
+    ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("--out", type=Path, default=results.LIB)
+    args = ap.parse_args(argv)
+    t0 = time.time()
+    infos = simulate.infos(args.cells)
+    for c in corners.corners():
+        if args.corners and c.name not in args.corners:
+            continue
+        data = simulate.characterise(infos, c, args.jobs)
+        old = results.load(c.name, args.out) if args.cells and results.path(c.name, args.out).exists() else None
+        print(f"wrote {results.save(results.merge(old, data), c.name, args.out)}")
+    print(f"characterisation: {time.time() - t0:.0f} s with {args.jobs} parallel ngspice")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
