@@ -551,7 +551,7 @@ MACRO lhc_header_1
   SIZE 53.76 BY 10.08 ;
   SYMMETRY X Y ;
   PIN VDDL
-    DIRECTION INOUT ;
+    DIRECTION OUTPUT ;
     USE POWER ;
     PORT
       LAYER Metal2 ;

@@ -76,7 +76,7 @@ def macro_text(geo: CellGeometry) -> str:
     for net in nets:
         if net in SUPPLIES:
             use = "GROUND" if net == "VSS" else "POWER"
-            direction = "INOUT"
+            direction = mod.PINS.get(net, "inout").upper()  # the header drives VDDL: OUTPUT
         elif net in mod.PINS:
             use, direction = "SIGNAL", mod.PINS[net].upper()
         else:
