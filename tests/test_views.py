@@ -50,7 +50,10 @@ def test_every_cell_characterised() -> None:
 
 
 def _points() -> list[tuple[str, int]]:
-    char = json.loads((LIB / f"char_{CORNERS[0]}.json").read_text())
+    src = LIB / f"char_{CORNERS[0]}.json"
+    if not src.exists():
+        return []  # test_liberty_equal already fails for the missing results
+    char = json.loads(src.read_text())
     return [(n, 0) for n, c in sorted(char["cells"].items()) if c["arcs"]]
 
 
