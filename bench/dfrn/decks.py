@@ -168,5 +168,5 @@ def counter_deck(corner: str, temp: float, freq: float, bursts: tuple[int, ...] 
         lines.append(f"X{i} C{i} QN{i} RB C{i + 1} QN{i} VDD VSS {SUBCKT}\n")
         lines.append(f"CL{i} C{i + 1} 0 {load:g}\n")
     probes = " ".join(f"v(C{i + 1})" for i in range(8))
-    lines.append(f".control\ntran 5p {t:.4e}\nwrdata wave.txt {probes}\n.endc\n.end\n")
+    lines.append(f".control\ntran 20p {t:.4e}\nwrdata wave.txt {probes}\n.endc\n.end\n")
     return "".join(lines), samples

@@ -123,19 +123,29 @@ def counter_point(corner: str, temp: float, freq: float, bursts: tuple[int, ...]
 
 
 def fastest_clock(corner: str, temp: float, lo: float = 0.5e9, hi: float = 8e9,
-                  steps: int = 5) -> float:
-    """Bisect (geometrically) for the fastest input clock the counter still counts."""
-    if not counter_point(corner, temp, lo)[0]:
-        return math.nan
-    if counter_point(corner, temp, hi)[0]:
-        return hi
-    for _ in range(steps):
-        mid = math.sqrt(lo * hi)
-        if counter_point(corner, temp, mid)[0]:
-            lo = mid
-        else:
-            hi = mid
-    return lo
+                  steps: int = 5) -> tuple[float, list[int]]:
+    """Fastest input clock the counter counts: bisect (geometrically) with a short burst of
+    24 edges (the first stages see the full rate), then confirm with the two full bursts
+    (every bit toggles, the count wraps), stepping down 10 % until they pass."""
+    short = (24,)
+    if not counter_point(corner, temp, lo, short)[0]:
+        return math.nan, []
+    if counter_point(corner, temp, hi, short)[0]:
+        lo = hi
+    else:
+        for _ in range(steps):
+            mid = math.sqrt(lo * hi)
+            if counter_point(corner, temp, mid, short)[0]:
+                lo = mid
+            else:
+                hi = mid
+    f = lo
+    for _ in range(5):
+        ok, counts = counter_point(corner, temp, f)
+        if ok:
+            return f, counts
+        f *= 0.9
+    return math.nan, counts
 
 
 def parse_points(text: str | None) -> list[tuple[str, float]]:
@@ -158,9 +168,10 @@ def main(argv: list[str] | None = None) -> int:
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor() as ex:
         fmax = list(ex.map(lambda ct: fastest_clock(*ct), points))
-    for (c, t), f in zip(points, fmax):
-        print(json.dumps({"corner": c, "temp": t, "fmax_GHz": round(f / 1e9, 3)}))
-    return 0 if all(f == f for f in fmax) else 1
+    for (c, t), (f, counts) in zip(points, fmax):
+        print(json.dumps({"corner": c, "temp": t, "fmax_GHz": round(f / 1e9, 3),
+                          "counts_read": counts, "counts_wanted": [130, 4]}))
+    return 0 if all(f == f for f, _ in fmax) else 1
 
 
 if __name__ == "__main__":
