@@ -1,10 +1,13 @@
-* lhc_header: leakage header, a stack of {stages} series sg13_hv PMOS from VDD (stage 1
-* source) to VDDL (last stage drain), inner nodes N1..N<stages-1>. Hand-written schematic rule,
-* filled per stage by cellkit.cells.header.cdl_fields (not from the layout):
-*   stage k:  MPk <node k> <gate> <node k-1> <node k-1> sg13_hv_pmos w=2*nf*w l=l ng=2*nf
-*   bias zero_vgs: gate = node k-1 (gate = source = body; off-biased leakage device)
-*   bias diode:    gate = node k   (gate = drain, body = source)
-* Node 0 is VDD, node <stages> is VDDL. VSS only ties the substrate (ptap ring).
-.SUBCKT {name} VDD VDDL VSS
-{devices}
-.ENDS
+* lhc_header: leakage header, VDD -> VDDL. Hand-written schematic (not from layout).
+* Two sg13_hv_pmos in series, each 500 fingers x 2 um (1000 um), L = 0.45 um,
+* each in its own NWell with body = its own source.
+*  XH0 (top): gate = source = VDD (Vgs = 0): the saturated leakage device sets the
+*       current, so VDD barely moves it (line sensitivity).
+*  XH1 (bottom): diode-connected (gate = drain = VDDL).
+* Chosen so that a wrong gate on the current-setting device (to VSS, VDDL, MID or its
+* drain) drives VDDL far out of its band; see reports/header.md for the full fault matrix.
+* VSS is a port for the block's guard ring (ptap), no device connects to it here.
+.SUBCKT lhc_header VDDL VDD VSS
+XH0 MID VDD VDD VDD sg13_hv_pmos w=1000u l=0.45u ng=500
+XH1 VDDL VDDL MID MID sg13_hv_pmos w=1000u l=0.45u ng=500
+.ENDS lhc_header

@@ -1,16 +1,32 @@
-* lhc_lsconv: split-level converter, A in the VDDL domain -> Y = A at VDD (1.2 V).
-* Wilson-current-mirror level shifter: input inverter on VDDL (AN); MN1 (A) pulls N1 through
-* MP5 into the diode MP3 (N2), mirrored by MP4 onto OB; MN2 (AN) pulls OB down; MP5's gate on
-* OB cuts the mirror current once OB is high; output inverter on VDD: Y = !OB.
-* The input PMOS sits in a VDDL NWell, every other PMOS in a VDD NWell (body VDD).
-.SUBCKT {name} A Y VDD VDDL VSS
-MNI AN A VSS VSS {nmos} m=1 w={wn}u l={l}u ng=1
-MPI AN A VDDL VDDL {pmos} m=1 w={wp}u l={l}u ng=1
-MN1 N1 A VSS VSS {nmos} m=1 w={wn}u l={l}u ng=1
-MN2 OB AN VSS VSS {nmos} m=1 w={wn}u l={l}u ng=1
-MP3 N2 N2 VDD VDD {pmos} m=1 w={wp}u l={l}u ng=1
-MP4 OB N2 VDD VDD {pmos} m=1 w={wp}u l={l}u ng=1
-MP5 N1 OB N2 VDD {pmos} m=1 w={wp}u l={l}u ng=1
-MNO Y OB VSS VSS {nmos} m=1 w={wn}u l={l}u ng=1
-MPO Y OB VDD VDD {pmos} m=1 w={wp}u l={l}u ng=1
-.ENDS
+* lhc_lsconv: VDDL-domain input A (0..VDDL, 0.15-0.45 V) -> Y at VDD (1.2 V), Y = A.
+* Hand-written schematic (not derived from layout). Kit device names, L and W in um.
+* A leakage-limited cross-coupled converter in the spirit of the split-control converter
+* (Kim et al., ESSCIRC 2012): the pull-up of each side is split into a zero-Vgs lv PMOS
+* that only leaks (sets a pull-up current far below what the lv NMOS delivers with
+* VDDL on its gate) and a cross-coupled lv PMOS that cuts that path once the side is low,
+* so no static current flows in either state.
+.SUBCKT lhc_lsconv A Y VDDL VDD VSS
+* complement of A in the VDDL domain; lv devices so that AB gets close to 0 V
+* (an hv inverter left 40 mV at 0.2 V, which multiplies the off-leakage of XN2 by 5)
+XI1P AB A VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1
+XI1N AB A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* pull-downs: two stacked lv NMOS per side; the stack cuts off-leakage about 10x,
+* which widens the on/off window at 0.15-0.2 V of gate drive
+XN1A X A N1 VSS sg13_lv_nmos w=1.6u l=0.13u ng=2
+XN1B N1 A VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=2
+XN2A Z AB N2 VSS sg13_lv_nmos w=1.6u l=0.13u ng=2
+XN2B N2 AB VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=2
+* split pull-ups: leakage limiter (gate = source = VDD) in series with the cross-coupled PMOS
+* limiter 2 um: between the stacked NMOS off-leakage (~0.16x of 1 um) and its on
+* current at 0.2 V (~0.8x of 1 um x 30..300) at every corner and temperature
+XL1 P1 VDD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2
+XC1 X Z P1 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XL2 P2 VDD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2
+XC2 Z X P2 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+* output: two hv inverters at VDD; Vthn + |Vthp| of hv devices is close to 1.2 V,
+* so Z's slow, leakage-limited edges cause little crowbar current
+XO1P ZB Z VDD VDD sg13_hv_pmos w=0.3u l=0.45u ng=1
+XO1N ZB Z VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
+XO2P Y ZB VDD VDD sg13_hv_pmos w=0.6u l=0.45u ng=1
+XO2N Y ZB VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
+.ENDS lhc_lsconv

@@ -128,20 +128,25 @@ def run_many(decks: Sequence[tuple[str, str]], workers: int | None = None,
 def read_wrdata(path: Path | str, names: Sequence[str]) -> dict[str, list[float]]:
     """Read an ngspice ``wrdata`` file written for vectors ``names`` (in that order).
 
-    wrdata writes (x, y) column pairs, one per vector; the first x column is returned as
-    ``"time"`` (or the sweep variable), each y column under its vector name.
+    Handles both layouts: (x, y) column pairs per vector (the default) and one shared
+    x column (``set wr_singlescale``), with or without a ``set wr_vecnames`` header line.
+    The x column comes back as ``"time"`` (or the sweep variable), each y under its name.
     """
     cols: dict[str, list[float]] = {"time": [], **{n: [] for n in names}}
     with open(path) as f:
         for line in f:
             parts = line.split()
-            if len(parts) < 2 * len(names):
-                continue
             try:
                 vals = [float(v) for v in parts]
             except ValueError:
-                continue  # header line
+                continue  # the wr_vecnames header line
+            if len(vals) == len(names) + 1:      # single scale
+                ys = vals[1:]
+            elif len(vals) == 2 * len(names):    # x, y pairs
+                ys = vals[1::2]
+            else:
+                continue
             cols["time"].append(vals[0])
-            for i, n in enumerate(names):
-                cols[n].append(vals[2 * i + 1])
+            for n, y in zip(names, ys):
+                cols[n].append(y)
     return cols

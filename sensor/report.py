@@ -1,0 +1,237 @@
+"""Header exploration, sensor bench and report: ``python -m sensor.report [--quick]``.
+
+Writes reports/header.md (full mode) or build/sensor/header_quick.md (quick mode) and
+sensor/design.json (full mode). Method: ring characterised at fixed supplies (f, mean
+current), header I(V) from DC sweeps, operating point where the currents meet (see bench.py).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+from pathlib import Path
+
+from sensor import bench, sweep
+from sensor.bench import Header, Ring
+
+REPO = bench.REPO
+DESIGN = REPO / "sensor" / "design.json"
+
+# Candidates: gate bias (top device first), fingers of 2 um. See Header for the letters.
+CANDIDATES = [Header(b, 2.0, 0.45, ng) for b in ("zz", "zd", "vv", "zzz", "dd") for ng in (100, 500)]
+CHOSEN = Header("zd", 2.0, 0.45, 500)
+LOADS = [0.0, 1e-12, 1e-11, 1e-10, 1e-9, 1e-8, 1e-7, 1e-6]
+BAND_MARGIN = 0.010  # V added on each side of the simulated spread
+
+
+def evaluate(h: Header, ring: dict, corners: list[str], temps: list[float]) -> dict:
+    """Operating points of header + ring for every corner, temperature and VDD."""
+    grid = ring[corners[0]][f"{temps[0]:g}"]["v"]
+    hiv = sweep.header_table(h, corners, temps, sweep.VDDS, grid)
+    ops: dict[str, dict[str, list[float]]] = {}
+    for c in corners:
+        for vdd in sweep.VDDS:
+            pts = [sweep.operate(ring, hiv, c, t, vdd) for t in temps]
+            ops[f"{c}/{vdd:g}"] = {"vddl": [p[0] for p in pts], "f": [p[1] for p in pts],
+                                   "i": [p[2] for p in pts]}
+    res: dict = {"label": h.label(), "ops": ops, "temps": temps}
+    nom = {c: ops[f"{c}/1.2"] for c in corners}
+    res["osc_all"] = all(not math.isnan(f) for o in ops.values() for f in o["f"])
+    res["monotonic"] = all(all(b > a for a, b in zip(o["f"], o["f"][1:])) for o in ops.values()
+                           if res["osc_all"])
+    fits = {}
+    for c in corners:
+        if all(not math.isnan(f) for f in nom[c]["f"]):
+            a, b, worst, _ = bench.fit_T(temps, nom[c]["f"])
+            # line sensitivity: apparent temperature through this corner's own fit
+            dts = []
+            for k, t in enumerate(temps):
+                for vdd in (1.08, 1.32):
+                    fo = ops[f"{c}/{vdd:g}"]["f"][k]
+                    if not math.isnan(fo):
+                        dts.append(abs(bench.apparent_dT(nom[c]["f"][k], fo, a, b)))
+            fits[c] = {"a": a, "b": b, "resid_K": worst, "line_K": max(dts) if dts else math.nan}
+    res["fits"] = fits
+    res["f_cold_ss"] = nom["ss"]["f"][0] if "ss" in nom else nom[corners[0]]["f"][0]
+    res["power_27_tt"] = _at(nom[corners[0]]["i"], temps, 27.0) * bench.VDD_NOM
+    vl = [v for o in ops.values() for v in o["vddl"] if 0 < v < math.inf]
+    res["vddl_range"] = [min(vl), max(vl)] if vl else [math.nan, math.nan]
+    res["area_um2"] = h.height * h.par * h.ng * h.w * (h.l + 0.6)  # rough: gate pitch ~ L + 0.6 um
+    return res
+
+
+def _at(xs: list[float], temps: list[float], t: float) -> float:
+    return xs[temps.index(t)] if t in temps else xs[len(xs) // 2]
+
+
+def bands(ev: dict, corners: list[str]) -> dict[str, list[float]]:
+    """Per-corner band (all temperatures and VDDs, margin added) and the union 'all'."""
+    out = {}
+    for c in corners:
+        v = [x for vdd in sweep.VDDS for x in ev["ops"][f"{c}/{vdd:g}"]["vddl"] if 0 < x < math.inf]
+        out[c] = [round(min(v) - BAND_MARGIN, 3), round(max(v) + BAND_MARGIN, 3)]
+    out["all"] = [min(b[0] for b in out.values()), max(b[1] for b in out.values())]
+    return out
+
+
+def fault_matrix(h: Header, ring: dict, band: list[float], corner: str, temps: list[float]) -> list[dict]:
+    """Each device gate tied to each wrong node: VDDL at every temperature vs the band."""
+    grid = ring[corner][f"{temps[0]:g}"]["v"]
+    rows = []
+    for i in range(h.height):
+        for node in "zdvlmg":
+            if node == h.bias[i] or (node == "m" and h.height < 2):
+                continue
+            hiv = sweep.header_table(h, [corner], temps, [1.2], grid, fault=(i, node))
+            v = [sweep.operate(ring, hiv, corner, t, 1.2)[0] for t in temps]
+            out = any(not (band[0] <= x <= band[1]) for x in v if not math.isnan(x))
+            rows.append({"device": i, "gate_to": node, "vddl": v, "caught": out})
+    return rows
+
+
+def load_table(h: Header, corners: list[str], temps: list[float]) -> dict[str, list[float]]:
+    """VDDL of the header alone against a DC sink: header I(V) on a fine grid, inverted."""
+    grid = [round(0.005 * k, 3) for k in range(0, 241)]  # 0 .. 1.2 V
+    hiv = sweep.header_table(h, corners, temps, sweep.VDDS, grid)
+    out: dict[str, list[float]] = {}
+    for key, iv in hiv.items():
+        row = []
+        for il in LOADS:
+            # header current falls with V: first grid point where it drops below the sink
+            v = next((grid[k] for k in range(len(grid)) if iv[k] <= il), 0.0)
+            row.append(v)
+        out[key] = row
+    return out
+
+
+def conv_check(band: list[float], corners: list[str], temps: list[float]) -> list[dict]:
+    """Converter with an ideal VDDL-level square input at the band ends: swing and power."""
+    from cellkit import spice
+    conv = bench.cdl_text("lhc_lsconv")
+    decks, keys = [], []
+    for c in corners:
+        for t in temps:
+            for v in band:
+                per = 1.0 if t < 0 else (1e-2 if t < 50 else 1e-4)  # slower than the ring there
+                d = bench._head(c, t) + conv + (
+                    f"Vddl VDDL 0 {v}\nVdd VDD 0 1.2\n"
+                    f"Va A 0 pulse(0 {v} {per / 4} {per / 100} {per / 100} {per / 2} {per})\n"
+                    "X1 A Y VDDL VDD 0 lhc_lsconv\nC1 Y 0 5f\n"
+                    f".tran {per / 2000} {2 * per}\n"
+                    f".meas tran yhi min v(y) from={per * 1.6} to={per * 1.74}\n"
+                    f".meas tran ylo max v(y) from={per * 1.1} to={per * 1.24}\n"
+                    f".meas tran pconv avg i(Vdd) from={per} to={2 * per}\n.end\n")
+                decks.append((d, f"conv_{c}_{t:g}_{v:g}"))
+                keys.append((c, t, v))
+    out = []
+    for (c, t, v), r in zip(keys, spice.run_many(decks)):
+        hi, lo = r.get("yhi", math.nan), r.get("ylo", math.nan)
+        out.append({"corner": c, "temp": t, "vddl": v, "y_high": hi, "y_low": lo,
+                    "p_nw": -r.get("pconv", math.nan) * 1.2 * 1e9,
+                    "ok": hi > 0.9 * 1.2 and lo < 0.1 * 1.2})
+    return out
+
+
+def _fmt(x: float, unit: str = "") -> str:
+    if x is None or (isinstance(x, float) and math.isnan(x)):
+        return "-"
+    if x == math.inf:
+        return "above grid"
+    return f"{x:.3g}{unit}"
+
+
+def main() -> None:
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--quick", action="store_true", help="tt only, 3 temperatures")
+    a = ap.parse_args()
+    corners = ["tt"] if a.quick else ["tt", "ss", "ff"]
+    temps = sweep.TEMPS_QUICK if a.quick else sweep.TEMPS_FULL
+    ring_p = Ring()
+    ring = sweep.load_or_run_ring(ring_p, a.quick)
+    cands = [CHOSEN] if a.quick else CANDIDATES
+    evs = {h.label(): evaluate(h, ring, corners, temps) for h in cands}
+    ev = evs[CHOSEN.label()]
+    bd = bands(ev, corners)
+    faults = fault_matrix(CHOSEN, ring, bd["tt"], "tt", temps)
+    loads = load_table(CHOSEN, corners, [-40.0, 0.0, 27.0, 85.0, 125.0])
+    conv = conv_check(bd["all"], corners, [-40.0, 27.0, 125.0])
+    L: list[str] = []
+    w = L.append
+    w("# Leakage header, ring and split-level converter (schematic level, ngspice)\n")
+    w(f"Generated by `python -m sensor.report{' --quick' if a.quick else ''}`; numbers from the kit's "
+      "PSP models, gmin = 1e-18. Method: the ring is simulated at fixed supplies (frequency, mean "
+      "current); the header's I(V) comes from DC sweeps; the header-fed operating point is where "
+      "the two currents meet (interpolated on a 50 mV grid).\n")
+    h = CHOSEN
+    w("## Chosen\n")
+    w(f"- Header `{h.label()}`: {h.height} sg13_hv_pmos in series, top gate = source = VDD "
+      f"(Vgs = 0, sets the current, saturated so VDD barely matters), bottom diode-connected "
+      f"(gate = drain = VDDL); each {h.ng} fingers x {h.w} um, L = {h.l} um, body = own source "
+      "(own NWell per device).")
+    w(f"- Ring: {ring_p.flavour} devices, NMOS W/L = {ring_p.wn}/{ring_p.l} um, PMOS W/L = "
+      f"{ring_p.wp}/{ring_p.l} um (NAND2 start stage NMOS 2 x {ring_p.wn} um), "
+      f"{ring_p.cnode * 1e15:g} fF per node.")
+    w(f"- Stated VDDL band (every VDDL-domain cell must work in it): **{bd['all'][0]:.3f} - "
+      f"{bd['all'][1]:.3f} V**; per corner: " +
+      ", ".join(f"{c} {bd[c][0]:.3f}-{bd[c][1]:.3f} V" for c in corners) + ".")
+    w(f"- Cold end at {'ss' if 'ss' in corners else 'tt'} -40 C: {_fmt(ev['f_cold_ss'], ' Hz')} "
+      f"(one ring period = one conversion window with a reference-clock counter).")
+    w("- Fit residual / line sensitivity (VDD 1.08 and 1.32 vs 1.20 V, each corner's own fit): " +
+      "; ".join(f"{c}: {f['resid_K']:.2f} K / {f['line_K']:.2f} K" for c, f in ev["fits"].items()))
+    w(f"- Header + ring power at 27 C tt: {_fmt(ev['power_27_tt'], ' W')}\n")
+    w("## Frequency and VDDL against temperature (VDD = 1.2 V)\n")
+    w("| corner | " + " | ".join(f"{t:g} C" for t in temps) + " |")
+    w("|---" * (len(temps) + 1) + "|")
+    for c in corners:
+        o = ev["ops"][f"{c}/1.2"]
+        w(f"| {c} f (Hz) | " + " | ".join(_fmt(x) for x in o["f"]) + " |")
+        w(f"| {c} VDDL (V) | " + " | ".join(_fmt(x) for x in o["vddl"]) + " |")
+        w(f"| {c} P (W) | " + " | ".join(_fmt(x * 1.2) for x in o["i"]) + " |")
+    w("\n## Candidates (header + the same ring)\n")
+    w("| header | oscillates everywhere | monotonic | f ss -40 C (Hz) | VDDL range (V) | "
+      "fit resid tt (K) | line sens. max (K) | P 27 C tt (W) | area (um2, rough) |")
+    w("|---|---|---|---|---|---|---|---|---|")
+    for lab, e in evs.items():
+        fr = e["fits"].get("tt", {})
+        ls = max((f["line_K"] for f in e["fits"].values()), default=math.nan)
+        w(f"| {lab} | {e['osc_all']} | {e['monotonic']} | {_fmt(e['f_cold_ss'])} | "
+          f"{_fmt(e['vddl_range'][0])}-{_fmt(e['vddl_range'][1])} | {_fmt(fr.get('resid_K', math.nan))} | "
+          f"{_fmt(ls)} | {_fmt(e['power_27_tt'])} | {e['area_um2']:.0f} |")
+    w("\n## Fault: one header gate tied to a wrong node (tt, VDD 1.2 V, against the tt band)\n")
+    w("Letters: z = own source, d = own drain, v = VDD, l = VDDL, m = middle node, g = VSS.\n")
+    w("| device (0 = top) | gate to | VDDL over " + ", ".join(f"{t:g}" for t in temps) + " C | caught |")
+    w("|---|---|---|---|")
+    for r in faults:
+        w(f"| {r['device']} | {r['gate_to']} | " + ", ".join(_fmt(x) for x in r["vddl"]) +
+          f" | {'yes' if r['caught'] else 'NO'} |")
+    w("\n## VDDL of the header alone against a DC sink (V)\n")
+    w("| corner/temp/VDD | " + " | ".join(f"{il:g} A" for il in LOADS) + " |")
+    w("|---" * (len(LOADS) + 1) + "|")
+    for k, row in loads.items():
+        w(f"| {k} | " + " | ".join(f"{v:.3f}" for v in row) + " |")
+    w("\n## Converter at the band ends (ideal square input at VDDL level, 5 fF load)\n")
+    w("| corner | temp | VDDL | Y high | Y low | P (nW) | ok |")
+    w("|---|---|---|---|---|---|---|")
+    for r in conv:
+        w(f"| {r['corner']} | {r['temp']:g} | {r['vddl']:.3f} | {_fmt(r['y_high'])} | "
+          f"{_fmt(r['y_low'])} | {_fmt(r['p_nw'])} | {r['ok']} |")
+    text = "\n".join(L) + "\n"
+    if a.quick:
+        out = REPO / "build" / "sensor" / "header_quick.md"
+    else:
+        out = REPO / "reports" / "header.md"
+        DESIGN.write_text(json.dumps({
+            "header": {"bias": h.bias, "height": h.height, "fingers": h.ng, "finger_w_um": h.w,
+                       "l_um": h.l, "parallel": h.par, "device": "sg13_hv_pmos",
+                       "total_w_um_per_device": h.ng * h.w},
+            "ring": {"flavour": ring_p.flavour, "nmos_w_um": ring_p.wn, "pmos_w_um": ring_p.wp,
+                     "l_um": ring_p.l, "nand2_nmos_w_um": 2 * ring_p.wn, "node_cap_f": ring_p.cnode},
+            "vddl_band_v": bd, "f_cold_ss_hz": ev["f_cold_ss"],
+            "fits": ev["fits"]}, indent=1) + "\n")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(text)
+
+
+if __name__ == "__main__":
+    main()
