@@ -12,16 +12,16 @@ XI1P AB A VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1
 XI1N AB A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * pull-downs: two stacked lv NMOS per side; the stack cuts off-leakage about 10x,
 * which widens the on/off window at 0.15-0.2 V of gate drive
-XN1A X A N1 VSS sg13_lv_nmos w=1.6u l=0.13u ng=2
-XN1B N1 A VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=2
-XN2A Z AB N2 VSS sg13_lv_nmos w=1.6u l=0.13u ng=2
-XN2B N2 AB VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=2
+XN1A X A N1 VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+XN1B N1 A VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+XN2A Z AB N2 VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+XN2B N2 AB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
 * split pull-ups: leakage limiter (gate = source = VDD) in series with the cross-coupled PMOS
-* limiter 2 um: between the stacked NMOS off-leakage (~0.16x of 1 um) and its on
+* limiter 4 um: between the stacked NMOS off-leakage (0.8 um, stacked) and their on
 * current at 0.2 V (~0.8x of 1 um x 30..300) at every corner and temperature
-XL1 P1 VDD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2
+XL1 P1 VDD VDD VDD sg13_lv_pmos w=4u l=0.13u ng=4
 XC1 X Z P1 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XL2 P2 VDD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2
+XL2 P2 VDD VDD VDD sg13_lv_pmos w=4u l=0.13u ng=4
 XC2 Z X P2 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 * output: two hv inverters at VDD; Vthn + |Vthp| of hv devices is close to 1.2 V,
 * so Z's slow, leakage-limited edges cause little crowbar current

@@ -216,11 +216,17 @@ def main() -> None:
         w(f"| {r['corner']} | {r['temp']:g} | {r['vddl']:.3f} | {_fmt(r['y_high'])} | "
           f"{_fmt(r['y_low'])} | {_fmt(r['p_nw'])} | {r['ok']} |")
     text = "\n".join(L) + "\n"
-    if a.quick:
+    # design.json and the report carry the mode; a full run replaces a quick one
+    full_exists = DESIGN.exists() and json.loads(DESIGN.read_text()).get("mode") == "full"
+    if a.quick and full_exists:
         out = REPO / "build" / "sensor" / "header_quick.md"
     else:
         out = REPO / "reports" / "header.md"
+        if a.quick:
+            text = ("> QUICK MODE: tt only, -40/27/125 C. The full tt/ss/ff sweep "
+                    "(`make header-table`) replaces this file.\n\n" + text)
         DESIGN.write_text(json.dumps({
+            "mode": "quick" if a.quick else "full",
             "header": {"bias": h.bias, "height": h.height, "fingers": h.ng, "finger_w_um": h.w,
                        "l_um": h.l, "parallel": h.par, "device": "sg13_hv_pmos",
                        "total_w_um_per_device": h.ng * h.w},

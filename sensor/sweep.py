@@ -6,6 +6,7 @@ Quick mode: tt only, three temperatures, coarse supply grid (CI, < 2 min on 2 co
 from __future__ import annotations
 
 import argparse
+import hashlib
 import json
 import math
 import os
@@ -35,8 +36,16 @@ def ring_curve(r: Ring, corner: str, temp: float, grid: list[float], tag: str) -
     f_prev = math.nan
     for v in grid:
         name = f"ring_{tag}_{corner}_{temp:g}_{v:g}"
-        g = bench.ring_guess(rs, corner, temp, v, r, name + "_g") if math.isnan(f_prev) else f_prev * 3
-        o = bench.ring_point(rs, corner, temp, v, name, g, tries=3)
+        g = f_prev * 3 if not math.isnan(f_prev) else math.nan
+        cache = OUT / "points" / f"{tag}_{hashlib.sha1(rs.encode()).hexdigest()[:10]}_{corner}_{temp:g}_{v:g}.json"
+        if cache.exists():  # every point is kept, so an interrupted sweep resumes
+            o = bench.OscResult(**json.loads(cache.read_text()))
+        else:
+            if math.isnan(g):
+                g = bench.ring_guess(rs, corner, temp, v, r, name + "_g")
+            o = bench.ring_point(rs, corner, temp, v, name, g, tries=3)
+            cache.parent.mkdir(parents=True, exist_ok=True)
+            cache.write_text(json.dumps(o.as_dict()))
         fs.append(o.freq)
         cur.append(o.p_hdr / v if o.ok else math.nan)
         sw.append(o.swing)
