@@ -143,9 +143,13 @@ def extremes() -> list[DfrnParams]:
     return out
 
 
+def _um(v: float) -> str:
+    return f"{v:.4f}".rstrip("0").rstrip(".")
+
+
 def cdl_fields(p: DfrnParams) -> dict[str, str]:
-    f = lambda v: f"{v:.4f}".rstrip("0").rstrip(".")  # noqa: E731
-    return {"wn": f(WN), "wp": f(WP), "wnq": f(WN * p.drive), "wpq": f(WP * p.drive)}
+    """Widths for cdl/lhc_dfrn.cdl: internal devices and the output inverters' totals."""
+    return {"wn": _um(WN), "wp": _um(WP), "wnq": _um(WN * p.drive), "wpq": _um(WP * p.drive)}
 
 
 def draw(layout: kdb.Layout, name: str, p: DfrnParams) -> kdb.Cell:
