@@ -298,14 +298,24 @@ def ring_guess(ring_sub: str, corner: str, temp: float, v: float, r: Ring, name:
 
 def header_iv(h_sub: str, corner: str, temp: float, vdd: float, vgrid: list[float],
               name: str) -> list[float]:
-    """Header output current at each forced VDDL in ``vgrid`` (one ngspice DC sweep)."""
+    """Header output current at each forced VDDL in ``vgrid`` (one ngspice DC sweep).
+
+    A sweep that does not converge is retried downwards from the top of the grid (the
+    fA-level nodes of a faulted stack find their OP more easily there), then nan.
+    """
     step = vgrid[1] - vgrid[0]
-    d = (_head(corner, temp) + h_sub + f"Vdd VDD 0 {vdd:g}\nXhdr VDDL VDD 0 lhc_header\n"
-         f"Vf VDDL 0 0\n.control\nset wr_singlescale\ndc Vf {vgrid[0]:g} {vgrid[-1] + step / 2:g} {step:g}\n"
-         "wrdata iv.dat i(Vf)\n.endc\n.end\n")
-    spice.run_deck(d, name)
-    cols = spice.read_wrdata(spice.run_dir(name) / "iv.dat", ["i(vf)"])
-    return [x for x in cols["i(vf)"]][: len(vgrid)]  # current into VDDL's forcing source
+    for lo, hi, st in ((vgrid[0], vgrid[-1] + step / 2, step), (vgrid[-1], vgrid[0] - step / 2, -step)):
+        d = (_head(corner, temp) + h_sub + f"Vdd VDD 0 {vdd:g}\nXhdr VDDL VDD 0 lhc_header\n"
+             f"Vf VDDL 0 {lo:g}\n.control\nset wr_singlescale\ndc Vf {lo:g} {hi:g} {st:g}\n"
+             "wrdata iv.dat i(Vf)\n.endc\n.end\n")
+        try:
+            spice.run_deck(d, name)
+        except spice.SpiceError:
+            continue
+        cols = spice.read_wrdata(spice.run_dir(name) / "iv.dat", ["i(vf)"])
+        iv = cols["i(vf)"][: len(vgrid)]  # current into VDDL's forcing source
+        return iv if st > 0 else iv[::-1]
+    return [math.nan] * len(vgrid)
 
 
 def equilibrium(vgrid: list[float], i_ring: list[float], i_hdr: list[float],

@@ -80,8 +80,8 @@ def fault_matrix(h: Header, ring: dict, band: list[float], corner: str, temps: l
     rows = []
     for i in range(h.height):
         for node in "zdvlmg":
-            if node == h.bias[i] or (node == "m" and h.height < 2):
-                continue
+            if _gate_node(h, i, node) == _gate_node(h, i, h.bias[i]):
+                continue  # the same net under another name: not a fault
             hiv = sweep.header_table(h, [corner], temps, [1.2], grid, fault=(i, node))
             v = [sweep.operate(ring, hiv, corner, t, 1.2)[0] for t in temps]
             out = any(not (band[0] <= x <= band[1]) for x in v if not math.isnan(x))
@@ -89,16 +89,25 @@ def fault_matrix(h: Header, ring: dict, band: list[float], corner: str, temps: l
     return rows
 
 
+def _gate_node(h: Header, i: int, code: str) -> str:
+    nodes = ["VDD"] + [f"m{k}" for k in range(1, h.height)] + ["VDDL"]
+    return {"z": nodes[i], "d": nodes[i + 1], "v": "VDD", "l": "VDDL",
+            "m": nodes[1] if h.height > 1 else nodes[i + 1], "g": "VSS"}[code]
+
+
 def load_table(h: Header, corners: list[str], temps: list[float]) -> dict[str, list[float]]:
     """VDDL of the header alone against a DC sink: header I(V) on a fine grid, inverted."""
-    grid = [round(0.005 * k, 3) for k in range(0, 241)]  # 0 .. 1.2 V
+    grid = [round(0.01 * k, 3) for k in range(0, 101)]  # 0 .. 1.0 V (below every VDD)
     hiv = sweep.header_table(h, corners, temps, sweep.VDDS, grid)
     out: dict[str, list[float]] = {}
     for key, iv in hiv.items():
         row = []
         for il in LOADS:
             # header current falls with V: first grid point where it drops below the sink
-            v = next((grid[k] for k in range(len(grid)) if iv[k] <= il), 0.0)
+            if any(math.isnan(x) for x in iv):
+                row.append(math.nan)
+                continue
+            v = next((grid[k] for k in range(len(grid)) if iv[k] <= il), math.inf)
             row.append(v)
         out[key] = row
     return out
@@ -208,7 +217,7 @@ def main() -> None:
     w("| corner/temp/VDD | " + " | ".join(f"{il:g} A" for il in LOADS) + " |")
     w("|---" * (len(LOADS) + 1) + "|")
     for k, row in loads.items():
-        w(f"| {k} | " + " | ".join(f"{v:.3f}" for v in row) + " |")
+        w(f"| {k} | " + " | ".join("> 1.0" if v == math.inf else _fmt(v) for v in row) + " |")
     w("\n## Converter at the band ends (ideal square input at VDDL level, 5 fF load)\n")
     w("| corner | temp | VDDL | Y high | Y low | P (nW) | ok |")
     w("|---|---|---|---|---|---|---|")

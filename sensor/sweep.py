@@ -24,9 +24,8 @@ VDDS = [1.08, 1.20, 1.32]
 
 def vgrid(quick: bool) -> list[float]:
     # below ~0.15 V the hv ring has too little gain to oscillate at every corner
-    if quick:
-        return [0.15, 0.2, 0.25, 0.3, 0.35, 0.4]
-    return [round(0.15 + 0.05 * i, 3) for i in range(7)]  # 0.15 .. 0.45 V
+    # the 1000 um header lifts VDDL to ~0.5 V at 125 C: the grid must reach past it
+    return [round(0.15 + 0.05 * i, 3) for i in range(10)]  # 0.15 .. 0.60 V
 
 
 def ring_curve(r: Ring, corner: str, temp: float, grid: list[float], tag: str) -> dict[str, list[float]]:
