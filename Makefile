@@ -6,7 +6,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 
-.PHONY: setup all cells views test check clean
+.PHONY: setup all cells views views-check characterise datasheets test check clean
 -include sensor/sensor.mk
 -include block/block.mk
 
@@ -23,8 +23,22 @@ all: cells views
 cells: $(VENV)/.done
 	$(PY) -m cellkit.build --library -o build/gds/leakheader_cellkit.gds
 
+# LEF, Verilog and Liberty (from the committed characterisation results) into build/views
 views: $(VENV)/.done
-	@if [ -d cellkit/views ]; then $(PY) -m cellkit.views --out build/views; fi
+	$(PY) -m cellkit.views --out build/views
+
+views-check: $(VENV)/.done
+	$(PY) -m cellkit.views --check
+
+# full ngspice characterisation of every cell at every corner (not in CI): results and
+# Liberty into lib/, the comparison table into reports/cells.md
+characterise: $(VENV)/.done
+	$(PY) -m cellkit.char -j $(JOBS)
+	$(PY) -m cellkit.views
+	$(PY) -m cellkit.views.report
+
+datasheets: $(VENV)/.done
+	$(PY) -m cellkit.views.datasheet
 
 # full library check outside pytest: DRC, abutment, LVS of every variant and the sweep
 check: $(VENV)/.done
