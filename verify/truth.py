@@ -379,7 +379,7 @@ def run_jobs(jobs: list[tuple], workers: int | None = None) -> list[Run]:
             res = {"_message": str(e)}
         return res, time.time() - t
 
-    n = workers or os.cpu_count() or 2
+    n = workers or int(os.environ.get("LHC_JOBS", os.cpu_count() or 2))
     with ThreadPoolExecutor(max_workers=n) as pool:
         results = list(pool.map(timed, decks))
     runs = []
