@@ -6,7 +6,7 @@ For every library variant (``cellkit.cells.variants()``):
 
 * a cell with a FUNCTION is extracted with Magic (``verify.extract``, parasitic capacitances
   kept) and driven through its whole truth table in one transient per corner and supply
-  (inputs step every ``STEP`` s, 2 fF on each output); at the end of each step every output
+  (inputs step every ``STEP`` s at 1.2 V, ``STEP_VDDL`` s on VDDL; 2 fF on each output); at the end of each step every output
   must be above ``HIGH`` or below ``LOW`` times its supply, as the function says. Corners:
   MOS ``tt`` and ``ss``; temperatures -40, 27, 125 C (``template.TEMPERATURES``); supply 1.2 V
   for VDD-domain cells and both ends of the stated VDDL band for VDDL-domain cells (inputs
@@ -45,10 +45,13 @@ DESIGN_JSON = REPO / "sensor" / "design.json"
 FALLBACK_VDDL_BAND = (0.6, 0.9)
 MOS_CORNERS = ("tt", "ss")
 HIGH, LOW = 0.8, 0.2  # output level limits, fraction of the output's supply
-# Time per truth-table row. The check is the function (levels after settling), not speed:
-# hv gates at the low VDDL end, ss, -40 C, take hundreds of ns (the ring is slow by design).
+# Time per truth-table row. The check is the function (levels after settling), not speed.
+# At 1.2 V a row of 1 us is ample. On VDDL the cells run in (deep) subthreshold: the ring
+# of sensor/design.json runs at about 6.5 Hz at ss, -40 C (about 11 ms a stage), so a VDDL
+# row lasts 0.2 s (about 18 stage delays); ngspice takes long steps on the flat parts.
 STEP = 1e-6
-EDGE = 100e-12
+STEP_VDDL = 0.2
+EDGE = 1e-4  # input edge, as a fraction of the row time
 C_LOAD = 2e-15
 R_PULL = 10e6
 SHORT_LIMIT = 1e-9  # A: any more from a supply of a device-less cell means a short
@@ -143,7 +146,13 @@ def vddl_band() -> tuple[tuple[float, float], str]:
     if DESIGN_JSON.exists():
         data = json.loads(DESIGN_JSON.read_text())
         # a band per corner: {"vddl_band": {"tt_1p20V_27C": [lo, hi], ...}}: all of them
-        per = data.get("vddl_band") if isinstance(data, dict) else None
+        per = None
+        if isinstance(data, dict):
+            per = data.get("vddl_band", data.get("vddl_band_v"))
+        if isinstance(per, dict) and isinstance(per.get("all"), (list, tuple)):
+            band = _find_band({"band": per["all"]})
+            if band:
+                return band, f"sensor/{DESIGN_JSON.name}: vddl_band_v.all"
         if isinstance(per, dict) and not ({"min", "max", "low", "high", "lo", "hi"} & set(per)):
             bands = [b for b in (_find_band({"band": v}) for v in per.values()) if b]
             if bands:
@@ -297,6 +306,7 @@ def deck(sub: extract.Subckt, mod: ModuleType, p: Any, corner: str, vddl: float 
                 control.append(f"echo {name} = $&{name}")
                 checks.append((name, SHORT_LIMIT, 0.0, "short"))
     else:
+        step = STEP_VDDL if vddl is not None else STEP
         ins, outs, rows = truth_rows(mod)
         for pin in ins:
             level = sup[pin_supply(mod, p, pin)]
@@ -306,18 +316,18 @@ def deck(sub: extract.Subckt, mod: ModuleType, p: Any, corner: str, vddl: float 
                 if r == 0:
                     pts.append(f"0 {v}")
                 else:
-                    pts += [f"{r * STEP:.9g} {level * rows[r - 1][pin]}", f"{r * STEP + EDGE:.9g} {v}"]
+                    pts += [f"{r * step:.9g} {level * rows[r - 1][pin]}", f"{r * step * (1 + EDGE):.9g} {v}"]
             lines.append(f"V{pin} {pin} 0 PWL({' '.join(pts)})")
         for o in outs:
             lines.append(f"Cl{o} {o} 0 {C_LOAD}")
             if kind == "tie":  # pull to the opposite level: an undriven output fails
                 target = "0" if rows[0][o] else pin_supply(mod, p, o)
                 lines.append(f"Rpull{o} {o} {target} {R_PULL}")
-        tstop = len(rows) * STEP
+        tstop = len(rows) * step
         for k, t in enumerate(temps):
-            control += [f"option temp={t}", f"tran {STEP / 500:.4g} {tstop:.4g}"]
+            control += [f"option temp={t}", f"tran {step / 500:.4g} {tstop:.4g}"]
             for r, row in enumerate(rows):
-                at = (r + 1) * STEP - STEP / 50
+                at = (r + 1) * step - step / 50
                 for o in outs:
                     name = f"v_{o.lower()}_t{k}_r{r}"
                     control.append(f"meas tran {name} find v({_node(o)}) at={at:.6g}")
