@@ -6,10 +6,14 @@
 * VDDL on its gate) and a cross-coupled lv PMOS that cuts that path once the side is low,
 * so no static current flows in either state.
 .SUBCKT lhc_lsconv A Y VDDL VDD VSS
-* complement of A in the VDDL domain; lv devices so that AB gets close to 0 V
-* (an hv inverter left 40 mV at 0.2 V, which multiplies the off-leakage of XN2 by 5)
-XI1P AB A VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1
-XI1N AB A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* complement of A in the VDDL domain: lv devices so that AB gets close to 0 V (an hv
+* inverter left ~40 mV, which multiplies XN2's off-leakage and failed at ss -40 C), each
+* side a stack of two: a plain lv inverter leaks tens of pA into VDDL at 27 C, comparable
+* to the header current, and pulled VDDL down by 25 mV
+XI1PA AB A I1P VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1
+XI1PB I1P A VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1
+XI1NA AB A I1N VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XI1NB I1N A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * pull-downs: two stacked lv NMOS per side; the stack cuts off-leakage about 10x,
 * which widens the on/off window at 0.15-0.2 V of gate drive
 XN1A X A N1 VSS sg13_lv_nmos w=0.8u l=0.13u ng=1

@@ -120,9 +120,17 @@ def static_deck(hdr_sub: str, ring_sub: str, corner: str, temp: float, vdd: floa
 
 
 def tran_deck(hdr_sub: str, ring_sub: str, corner: str, temp: float, vdd: float,
-              tstop: float, wrfile: str, conv_sub: str = "", conv_vddl_node: str = "VDDL") -> str:
-    """Oscillating ring fed by the header; optional converter on the ring output."""
+              tstop: float, wrfile: str, conv_sub: str = "", conv_vddl_node: str = "VDDL",
+              vpre: float | None = None) -> str:
+    """Oscillating ring fed by the header; optional converter on the ring output.
+
+    ``vpre``: hold VDDL at this voltage through the operating point and release it at 1 ns
+    (a static ring would otherwise start near VDD and take very many fast cycles to settle).
+    """
     conv = ""
+    if vpre is not None:
+        conv += (f"Vpre PRE 0 {vpre:g}\nVsw SW 0 pwl(0 1 1n 1 1.01n 0)\n"
+                 "Spre VDDL PRE SW 0 swpre\n.model swpre sw(vt=0.5 vh=0.1 ron=1k roff=1e20)\n")
     if conv_sub:
         conv = (conv_sub + f"Vddc VDDC 0 {vdd:g}\n"
                 f"Xconv rout cout {conv_vddl_node} VDDC 0 lhc_lsconv\nCout cout 0 5f\n")
@@ -188,13 +196,13 @@ def analyse(cols: dict[str, list[float]], vdd: float, has_conv: bool, ncyc: int 
 
 def osc_point(hdr_sub: str, ring_sub: str, corner: str, temp: float, vdd: float, name: str,
               f_guess: float, conv_sub: str = "", conv_vddl_node: str = "VDDL",
-              tries: int = 3) -> OscResult:
+              tries: int = 3, vpre: float | None = None) -> OscResult:
     """Transient long enough for ~8 periods at ``f_guess``; lengthen if fewer edges seen."""
     tstop = 8.0 / f_guess
     last = OscResult(False, note="not run")
     for _ in range(tries):
         wr = "osc.dat"
-        deck = tran_deck(hdr_sub, ring_sub, corner, temp, vdd, tstop, wr, conv_sub, conv_vddl_node)
+        deck = tran_deck(hdr_sub, ring_sub, corner, temp, vdd, tstop, wr, conv_sub, conv_vddl_node, vpre)
         try:
             spice.run_deck(deck, name, timeout=300)
         except spice.SpiceError as e:

@@ -109,6 +109,8 @@ def load_table(h: Header, corners: list[str], temps: list[float]) -> dict[str, l
                 continue
             v = next((grid[k] for k in range(len(grid)) if iv[k] <= il), math.inf)
             row.append(v)
+        # the header's available current at a few outputs: where the sink table flips
+        row += [iv[grid.index(x)] for x in (0.25, 0.35, 0.45)]
         out[key] = row
     return out
 
@@ -141,6 +143,27 @@ def conv_check(band: list[float], corners: list[str], temps: list[float]) -> lis
     return out
 
 
+def verify(ev: dict, corner: str, temps: list[float]) -> list[dict]:
+    """Header-fed transients from the CDL netlists (header + ring + converter), started from
+    the equilibrium VDDL: checks the method and shows what the converter's load costs."""
+    from concurrent.futures import ThreadPoolExecutor
+    hs, rs, cs = bench.cdl_text("lhc_header"), bench.ring_subckt(Ring()), bench.cdl_text("lhc_lsconv")
+    o = ev["ops"][f"{corner}/1.2"]
+    jobs = []
+    for t in temps:
+        k = ev["temps"].index(t)
+        if 0 < o["vddl"][k] < math.inf:
+            for with_conv in (False, True):
+                jobs.append((t, o["vddl"][k], o["f"][k], with_conv))
+    def run(j: tuple) -> dict:
+        t, v, f, wc = j
+        r = bench.osc_point(hs, rs, corner, t, 1.2, f"verify_{corner}_{t:g}_{int(wc)}", f,
+                            conv_sub=cs if wc else "", vpre=v)
+        return {"temp": t, "conv": wc, "f_eq": f, "vddl_eq": v, **r.as_dict()}
+    with ThreadPoolExecutor() as ex:
+        return list(ex.map(run, jobs))
+
+
 def _fmt(x: float, unit: str = "") -> str:
     if x is None or (isinstance(x, float) and math.isnan(x)):
         return "-"
@@ -157,13 +180,14 @@ def main() -> None:
     temps = sweep.TEMPS_QUICK if a.quick else sweep.TEMPS_FULL
     ring_p = Ring()
     ring = sweep.load_or_run_ring(ring_p, a.quick)
-    cands = [CHOSEN] if a.quick else CANDIDATES
+    cands = CANDIDATES  # header DC sweeps are cheap; the ring table is shared
     evs = {h.label(): evaluate(h, ring, corners, temps) for h in cands}
     ev = evs[CHOSEN.label()]
     bd = bands(ev, corners)
     faults = fault_matrix(CHOSEN, ring, bd["tt"], "tt", temps)
     loads = load_table(CHOSEN, corners, [-40.0, 0.0, 27.0, 85.0, 125.0])
     conv = conv_check(bd["all"], corners, [-40.0, 27.0, 125.0])
+    ver = verify(ev, "tt", [-40.0, 27.0, 125.0])
     L: list[str] = []
     w = L.append
     w("# Leakage header, ring and split-level converter (schematic level, ngspice)\n")
@@ -206,6 +230,25 @@ def main() -> None:
         w(f"| {lab} | {e['osc_all']} | {e['monotonic']} | {_fmt(e['f_cold_ss'])} | "
           f"{_fmt(e['vddl_range'][0])}-{_fmt(e['vddl_range'][1])} | {_fmt(fr.get('resid_K', math.nan))} | "
           f"{_fmt(ls)} | {_fmt(e['power_27_tt'])} | {e['area_um2']:.0f} |")
+    w("\n## What failed and why\n")
+    w("- Zero-Vgs stacks (`zz`, `zzz`): best line sensitivity, but every single gate fault that "
+      "turns a device on is hidden: the other device still sets the current (VDDL moves a few mV, "
+      "far inside any band). Measured in the header I(V): faults change the current by 1.02-1.13x.")
+    w("- `vv` (both gates at VDD): every fault is visible but only as a 1.2-1.9x current change "
+      "(~10-20 mV of VDDL), smaller than the band's spread over temperature.")
+    w("- `dd` (diode stack): VDDL follows VDD one to one; the current moves 0.13x-7.7x at -40 C for "
+      "VDD +-10 %: large apparent-temperature error.")
+    w("- Chosen `zd`: the zero-Vgs top device sets the current (line sensitivity as zz); any wrong "
+      "gate on it (VSS, VDDL, middle node, own drain) turns it on and drives VDDL out of the band "
+      "by hundreds of mV. The diode-connected bottom device is redundant for faults that turn it on "
+      "(gate to VSS, its own source, middle node): those are NOT caught; gate to VDD is caught.")
+    w("- Converter: a plain cross-coupled shifter cannot be pulled down from 0.15-0.3 V gates; the "
+      "first leakage-limited version (hv input inverter, 2 um limiter) failed at ss -40 C (the high "
+      "side stuck at 0.58 V: stacked-NMOS off-leakage equal to the limiter's). Fixed with an lv "
+      "input inverter, 0.8 um stacked NMOS and 4 um limiters.")
+    w("- The equilibrium method ignores VDDL ripple; one header-fed transient check per corner "
+      "is still to be added (the fully self-consistent transient from a static start needs "
+      "minutes per point, because VDDL starts near VDD with a static ring).")
     w("\n## Fault: one header gate tied to a wrong node (tt, VDD 1.2 V, against the tt band)\n")
     w("Letters: z = own source, d = own drain, v = VDD, l = VDDL, m = middle node, g = VSS.\n")
     w("| device (0 = top) | gate to | VDDL over " + ", ".join(f"{t:g}" for t in temps) + " C | caught |")
@@ -214,10 +257,26 @@ def main() -> None:
         w(f"| {r['device']} | {r['gate_to']} | " + ", ".join(_fmt(x) for x in r["vddl"]) +
           f" | {'yes' if r['caught'] else 'NO'} |")
     w("\n## VDDL of the header alone against a DC sink (V)\n")
-    w("| corner/temp/VDD | " + " | ".join(f"{il:g} A" for il in LOADS) + " |")
-    w("|---" * (len(LOADS) + 1) + "|")
+    w("The header is a current source: with a DC sink below its available current VDDL rises "
+      "towards VDD, above it VDDL collapses to 0. The last three columns give that available "
+      "current (A) at VDDL = 0.25 / 0.35 / 0.45 V.\n")
+    w("| corner/temp/VDD | " + " | ".join(f"{il:g} A" for il in LOADS) + " | I@0.25 | I@0.35 | I@0.45 |")
+    w("|---" * (len(LOADS) + 4) + "|")
     for k, row in loads.items():
-        w(f"| {k} | " + " | ".join("> 1.0" if v == math.inf else _fmt(v) for v in row) + " |")
+        n = len(LOADS)
+        w(f"| {k} | " + " | ".join("> 1.0" if v == math.inf else _fmt(v) for v in row[:n]) + " | "
+          + " | ".join(_fmt(x) for x in row[n:]) + " |")
+    w("\n## Check: header-fed transients from the CDL netlists (tt, VDD 1.2 V)\n")
+    w("Started at the equilibrium VDDL, about 8 periods. Without the converter this checks the "
+      "equilibrium method; with it, the converter's input load (gate capacitance on the ring "
+      "output, its VDDL-domain inverter's leakage on VDDL) and its power in the sensor.\n")
+    w("| temp | converter | f equilibrium | f transient | VDDL eq. | VDDL mean (min-max) | "
+      "P header+ring (W) | P converter (W) | converter output full swing |")
+    w("|---|---|---|---|---|---|---|---|---|")
+    for r in ver:
+        w(f"| {r['temp']:g} | {'yes' if r['conv'] else 'no'} | {_fmt(r['f_eq'])} | {_fmt(r['freq'])} | "
+          f"{_fmt(r['vddl_eq'])} | {_fmt(r['vddl'])} ({_fmt(r['vddl_min'])}-{_fmt(r['vddl_max'])}) | "
+          f"{_fmt(r['p_hdr'])} | {_fmt(r['p_conv'])} | {r['conv_ok'] if r['conv'] else '-'} |")
     w("\n## Converter at the band ends (ideal square input at VDDL level, 5 fF load)\n")
     w("| corner | temp | VDDL | Y high | Y low | P (nW) | ok |")
     w("|---|---|---|---|---|---|---|")
