@@ -8,13 +8,20 @@ Parameters (um unless said):
     w        finger width, from one contact with its enclosure up to ``w_max`` (2.525 at the
              minimum ring)
     l        channel length, 0.45 (Gat.a3) .. 2.0
-    bias     "zero_vgs": gate = source = body per stage (off-biased leakage device);
-             "diode":    gate = drain, body = source per stage
+    bias     "zero_vgs": gate = source = body in every stage (off-biased leakage device);
+             "diode":    gate = drain, body = source in every stage;
+             or one letter per stage from VDD down, "z" (zero_vgs) or "d" (diode): "zd" is
+             the study's stack (top stage zero Vgs, bottom stage diode-connected)
     ring_w   guard-ring Activ width (hv range of the template); neighbours use the same width
     domain   always "VDDL": the block drives the VDDL line (kept as a field so that the
              library groups it with the hv VDDL ring cells it abuts)
     flavour  always "hv": the block's devices are sg13_hv_pmos, and it abuts hv ring cells
              (its ThickGateOx runs to the edges like theirs)
+
+Block width: a stage is one column of ``nf`` positions per row, so the study's 500 fingers
+per device make a long block (about 210 um a stage) of one mirrored row pair: chosen over more
+row pairs so the block stays two rows high, its VDDL stubs on the ring row's track, and every
+stage a single NWell/ring column.
 
 Block layout: two template rows (2 x 5.04 um), mirror-symmetric about the shared VDD line
 y = 5.04, so that an abutted, flipped row above or below overlaps it exactly and VSS is on
@@ -40,9 +47,12 @@ the block's Metal2/Metal3.
 """
 from __future__ import annotations
 
+import json
 import math
 import random
 from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
 
 import klayout.db as kdb
 
@@ -55,9 +65,12 @@ from ..primitives import (Canvas, ParameterError, check_grid, check_range, conta
 
 R = krule
 STAGES_MAX = 4
-NF_MAX = 64
+NF_MAX = 256  # positions per row: the study's 500 fingers per device are 250 positions
 L_MAX = 2.0
 BIASES = ("zero_vgs", "diode")
+STAGE_BIAS = {"z": "zero_vgs", "d": "diode"}
+DESIGN_JSON = Path(__file__).resolve().parents[2] / "sensor" / "design.json"
+CDL = Path(__file__).resolve().parents[2] / "cdl" / "lhc_header.cdl"
 
 
 @dataclass(frozen=True)
@@ -74,9 +87,22 @@ class HeaderParams:
 
 CELL_TYPE = "header"
 PARAMS = HeaderParams
-# header_1: the study's best candidate so far (issue 8): 2 stacked zero-Vgs hv PMOS of
-# 100 x 2 um total width each (25 positions x 2 rows x 2 um).
-VARIANTS = {"header_1": HeaderParams()}
+
+
+@lru_cache(maxsize=None)
+def study_header() -> HeaderParams:
+    """The one reader of the header study's choice (sensor/design.json "header")."""
+    h = json.loads(DESIGN_JSON.read_text())["header"]
+    fingers = int(h["fingers"]) * int(h.get("parallel", 1))
+    if fingers % 2:
+        raise ParameterError(f"{DESIGN_JSON.name}: {fingers} fingers per device; the block draws "
+                             "them in pairs (one per row)")
+    return HeaderParams(stages=int(h["height"]), nf=fingers // 2, w=float(h["finger_w_um"]),
+                        l=float(h["l_um"]), bias=str(h["bias"]))
+
+
+# header_1: the study's choice (issue 8, sensor/design.json).
+VARIANTS = {"header_1": study_header()}
 KIT_CELL: dict[str, str] = {}
 PINS = {"VDDL": "output"}  # a supply output: LEF USE POWER, DIRECTION OUTPUT
 FUNCTION: dict[str, str] = {}
@@ -168,8 +194,7 @@ def check(p: HeaderParams) -> Geometry:
         v = getattr(p, name)
         if not isinstance(v, int) or isinstance(v, bool):
             raise ParameterError(f"{name}={v!r} must be an integer")
-    if p.bias not in BIASES:
-        raise ParameterError(f"bias={p.bias!r} is not one of {BIASES}")
+    stage_biases(p)
     if p.domain != "VDDL":
         raise ParameterError("the header drives VDDL: domain must be 'VDDL'")
     if p.flavour != "hv":
@@ -184,12 +209,28 @@ def check(p: HeaderParams) -> Geometry:
     return geometry(p.ring_w)
 
 
+def stage_biases(p: HeaderParams) -> list[str]:
+    """The bias of each stage, from VDD down (raises ParameterError on a bad code)."""
+    if p.bias in BIASES:
+        return [p.bias] * p.stages
+    if len(p.bias) != p.stages or any(c not in STAGE_BIAS for c in p.bias):
+        raise ParameterError(f"bias={p.bias!r} is not one of {BIASES} nor one letter per stage "
+                             f"({p.stages}) from {sorted(STAGE_BIAS)}")
+    return [STAGE_BIAS[c] for c in p.bias]
+
+
+def _random_bias(rng: random.Random, stages: int) -> str:
+    choice = rng.choice(BIASES + ("mixed",))
+    return choice if choice != "mixed" else "".join(rng.choice("zd") for _ in range(stages))
+
+
 def sweep(rng: random.Random) -> HeaderParams:
     ring_w = grid_uniform(rng, template.RING_WIDTH_MIN, template.RING_WIDTH_MAX["hv"], 2)
     r = ranges(HeaderParams(ring_w=ring_w))
-    return HeaderParams(stages=rng.randint(1, STAGES_MAX), nf=rng.randint(1, 12),
+    stages = rng.randint(1, STAGES_MAX)
+    return HeaderParams(stages=stages, nf=rng.randint(1, 12),
                         w=grid_uniform(rng, *r["w"]), l=grid_uniform(rng, r["l"][0], 1.0),
-                        bias=rng.choice(BIASES), ring_w=ring_w)
+                        bias=_random_bias(rng, stages), ring_w=ring_w)
 
 
 def extremes() -> list[HeaderParams]:
@@ -199,7 +240,8 @@ def extremes() -> list[HeaderParams]:
         for bias in BIASES:
             out.append(HeaderParams(1, 1, r["w"][0], r["l"][0], bias, ring_w))
             out.append(HeaderParams(STAGES_MAX, 2, r["w"][1], L_MAX, bias, ring_w))
-        out.append(HeaderParams(2, NF_MAX, r["w"][1], r["l"][0], "zero_vgs", ring_w))
+        out.append(HeaderParams(STAGES_MAX, 1, r["w"][0], r["l"][0], "zdzd", ring_w))
+    out.append(HeaderParams(2, NF_MAX, r["w"][1], r["l"][0], "dz", template.RING_WIDTH_MIN))
     return out
 
 
@@ -207,15 +249,26 @@ def node(k: int, stages: int) -> str:
     return "VDD" if k == 0 else "VDDL" if k == stages else f"N{k}"
 
 
+def stage_rules() -> dict[str, str]:
+    """The hand-written device line of a stage per bias, from the ``*@stage`` lines of
+    cdl/lhc_header.cdl (the topology lives there, not here)."""
+    rules = {}
+    for line in CDL.read_text().splitlines():
+        if line.startswith("*@stage "):
+            _, bias, rule = line.split(None, 2)
+            rules[bias] = rule
+    return rules
+
+
 def cdl_fields(p: HeaderParams) -> dict[str, str]:
-    """One device line per stage, from the schematic rule in cdl/lhc_header.cdl."""
+    """One device line per stage (its bias's rule in cdl/lhc_header.cdl, nodes filled in)."""
+    rules = stage_rules()
     lines = []
-    for k in range(1, p.stages + 1):
-        src, drn = node(k - 1, p.stages), node(k, p.stages)
-        gate = src if p.bias == "zero_vgs" else drn
-        lines.append(f"MP{k} {drn} {gate} {src} {src} sg13_hv_pmos m=1 "
-                     f"w={2 * p.nf * p.w:.4f}u l={p.l:.4f}u ng={2 * p.nf}")
-    return {"devices": "\n".join(lines)}
+    for k, bias in enumerate(stage_biases(p), start=1):
+        lines.append(rules[bias].format(k=k, source=node(k - 1, p.stages), drain=node(k, p.stages),
+                                        w_total=f"{2 * p.nf * p.w:.4f}", l=f"{p.l:.4f}",
+                                        ng=2 * p.nf))
+    return {"devices": "\n".join(lines), "stages": str(p.stages), "fingers": str(2 * p.nf)}
 
 
 # ---------------------------------------------------------------- drawing
@@ -287,7 +340,7 @@ def _stage(cv: Canvas, p: HeaderParams, g: Geometry, x: float, k: int) -> None:
     end = R("Cnt.c") - R("M1.c1")  # strap end inside the Activ edge
     a = R("Cnt.a")
     src_node, drn_node = k - 1, k
-    gate_is_source = p.bias == "zero_vgs"
+    gate_is_source = stage_biases(p)[k - 1] == "zero_vgs"
     bar_c = (b0_lo + b0_hi) / 2
     for i, sx in enumerate(lower.strips):
         is_src = i % 2 == 0
