@@ -23,9 +23,12 @@ Frame.
 """
 from __future__ import annotations
 
+import json
 import math
 import random
 from dataclasses import dataclass, field, replace
+from functools import lru_cache
+from pathlib import Path
 from typing import Callable, Sequence
 
 import klayout.db as kdb
@@ -86,6 +89,36 @@ def check(p: GateParams, lim: Limits) -> Frame:
     return frame
 
 
+@dataclass(frozen=True)
+class RingSizes:
+    """The header study's ring devices (sensor/design.json "ring"), um."""
+
+    flavour: str
+    wn: float  # inverter NMOS
+    wp: float  # inverter PMOS (and each NAND2 PMOS)
+    l: float
+    nand2_wn: float  # total NMOS width of each series device of the NAND2 start stage
+
+
+DESIGN_JSON = Path(__file__).resolve().parent.parent / "sensor" / "design.json"
+
+
+@lru_cache(maxsize=None)
+def ring_sizes() -> RingSizes:
+    """The one reader of the ring numbers that the ring cell variants follow."""
+    ring = json.loads(DESIGN_JSON.read_text())["ring"]
+    return RingSizes(ring["flavour"], float(ring["nmos_w_um"]), float(ring["pmos_w_um"]),
+                     float(ring["l_um"]), float(ring["nand2_nmos_w_um"]))
+
+
+def fingers_for(total: float, width_max: float) -> tuple[int, float]:
+    """Fewest fingers of equal on-grid width that make ``total`` within ``width_max``."""
+    grid = R("grid")
+    nf = max(1, math.ceil(total / width_max - 1e-9))
+    w = round(round(total / nf / grid) * grid, 6)
+    return nf, w
+
+
 def random_params(rng: random.Random, cls: type, lim: Limits) -> GateParams:
     """A random valid parameter set of dataclass ``cls``."""
     flavour = rng.choice(template.FLAVOURS)
@@ -120,9 +153,14 @@ class Plan:
     gates   input of each gate column, left to right (both rows)
     n_nets  net of each NMOS strip (len(gates) + 1); None = uncontacted
     p_nets  net of each PMOS strip
-    pads    input -> strip index its gate contact sits over, or "right" (beyond the rows)
+    pads    input -> strip index its gate contact sits over, or "right" / "left" (beyond
+            the rows)
     vias    (row, strip) pairs tied by an in-row Via1 instead of a Metal1 strap; row "n"/"p"
     output  the output net (its pin is a Metal1 strap)
+    p_gates PMOS input of each column, None where the PMOS row has no gate (only at the ends
+            of the row: the PMOS Activ spans the columns in between); default ``gates``.
+            Lets a cell give its PMOS fewer fingers than its NMOS (strips outside the PMOS
+            Activ are None in ``p_nets``).
     """
 
     gates: tuple[str, ...]
@@ -131,6 +169,17 @@ class Plan:
     pads: dict[str, int | str]
     vias: frozenset[tuple[str, int]] = field(default_factory=frozenset)
     output: str = "Y"
+    p_gates: tuple[str | None, ...] | None = None
+
+    def pmos_gates(self) -> tuple[str | None, ...]:
+        return self.gates if self.p_gates is None else self.p_gates
+
+    def p_span(self) -> tuple[int, int]:
+        """First and last gate column of the PMOS row."""
+        cols = [i for i, n in enumerate(self.pmos_gates()) if n is not None]
+        if not cols or cols != list(range(cols[0], cols[-1] + 1)):
+            raise ParameterError("plan: PMOS gates must be one run of adjacent columns")
+        return cols[0], cols[-1]
 
 
 @dataclass
@@ -161,8 +210,23 @@ def line_width() -> float:
     return via1_m1_width()
 
 
-def geometry(plan: Plan, x0: float, l: float) -> Geometry:
+def left_pad_min(frame: Frame) -> float:
+    """Smallest x of a "left" gate contact: its pin line keeps M1.b from the ring's edge
+    strap (VDDL) or a neighbour's line across the cell edge, its poly Gat.d from the ring."""
+    m1 = via1_m1_width() / 2 + R("M1.b") + line_width() / 2
+    poly = frame.w / 2 + R("Gat.d") + poly_pad_size() / 2
+    return max(m1, poly)
+
+
+def geometry(plan: Plan, x0: float, l: float, left_min: float = 0.0) -> Geometry:
     widths = strip_widths(plan)
+    grid = R("grid")
+    left_x = None
+    if "left" in plan.pads.values():
+        # the rows move right until strip 0's Metal1 clears the pin line by M1.b
+        left_x = round(math.ceil(left_min / grid - 1e-6) * grid, 6)
+        need = left_x + line_width() + R("M1.b") - (R("Cnt.c") + R("Cnt.a") / 2)
+        x0 = max(x0, round(math.ceil(need / grid - 1e-6) * grid, 6))
     strips, gates = [], []
     x = x0
     last = len(widths) - 1
@@ -178,7 +242,8 @@ def geometry(plan: Plan, x0: float, l: float) -> Geometry:
             gates.append((round(x, 6), round(x + l, 6)))
             x += l
     strips = [round(s, 6) for s in strips]
-    pads = {name: _pad_x(plan, name, where, strips, gates) for name, where in plan.pads.items()}
+    pads = {name: (left_x if where == "left" else _pad_x(plan, name, where, strips, gates))
+            for name, where in plan.pads.items()}
     return Geometry(gates, strips, round(x, 6), pads)
 
 
@@ -207,16 +272,17 @@ def _pad_x(plan: Plan, name: str, where: int | str, strips: list[float],
 def draw(layout: kdb.Layout, name: str, p: GateParams, lim: Limits, plan: Plan) -> kdb.Cell:
     frame = check(p, lim)
     cv = new_cell(layout, name)
-    g = geometry(plan, frame.activ_x0, p.l)
+    g = geometry(plan, frame.activ_x0, p.l, left_pad_min(frame))
     n_y0, p_y1 = frame.n_activ_y0, frame.p_activ_y1
     n_y1, p_y0 = round(n_y0 + p.wn, 6), round(p_y1 - p.wp, 6)
     nbar, pbar = frame.n_bar(n_y1), frame.p_bar(p_y0)
     y_npad, y_ppad = (nbar[0] + nbar[1]) / 2, (pbar[0] + pbar[1]) / 2
 
     _row(cv, g, plan.n_nets, n_y0, n_y1, n_y0 - R("Gat.c"), nbar[1])
-    _row(cv, g, plan.p_nets, p_y0, p_y1, pbar[0], p_y1 + R("Gat.c"))
-    cv.box("pSD", frame.activ_x0 - R("pSD.c"), p_y0 - frame.fl.psd_gate,
-           g.activ_x1 + R("pSD.c"), p_y1 + frame.fl.psd_gate)
+    px0, px1 = _row(cv, g, plan.p_nets, p_y0, p_y1, pbar[0], p_y1 + R("Gat.c"),
+                    plan.p_span())
+    cv.box("pSD", px0 - R("pSD.c"), p_y0 - frame.fl.psd_gate,
+           px1 + R("pSD.c"), p_y1 + frame.fl.psd_gate)
 
     width = frame.width_for(_needed_x(frame, g))
     lines = _inputs(cv, plan, g, nbar, pbar, y_npad, y_ppad)
@@ -239,14 +305,23 @@ def _needed_x(frame: Frame, g: Geometry) -> float:
 
 
 def _row(cv: Canvas, g: Geometry, nets: Sequence[str | None], y0: float, y1: float,
-         poly_lo: float, poly_hi: float) -> None:
-    x0 = g.strip_x[0] - R("Cnt.c") - R("Cnt.a") / 2
-    cv.box("Activ", x0, y0, g.activ_x1, y1)
-    for gx0, gx1 in g.gate_x:
+         poly_lo: float, poly_hi: float,
+         span: tuple[int, int] | None = None) -> tuple[float, float]:
+    """One transistor row over gate columns ``span`` (default: all); returns its Activ x.
+
+    A row that starts or ends at an inner strip ends its Activ at the neighbouring column's
+    gate edge: the strip is as wide as a contacted inner strip, so the contact keeps Cnt.f
+    (>= Cnt.c) to the Activ edge."""
+    first, last = span if span is not None else (0, len(g.gate_x) - 1)
+    x0 = (g.strip_x[0] - R("Cnt.c") - R("Cnt.a") / 2) if first == 0 else g.gate_x[first - 1][1]
+    x1 = g.activ_x1 if last == len(g.gate_x) - 1 else g.gate_x[last + 1][0]
+    cv.box("Activ", x0, y0, x1, y1)
+    for gx0, gx1 in g.gate_x[first:last + 1]:
         cv.box("GatPoly", gx0, poly_lo, gx1, poly_hi)
-    for x, net in zip(g.strip_x, nets):
+    for x, net in list(zip(g.strip_x, nets))[first:last + 2]:
         if net is not None:
             contact_strip(cv, x, y0 + R("Cnt.c"), y1 - R("Cnt.c"))
+    return x0, x1
 
 
 def _inputs(cv: Canvas, plan: Plan, g: Geometry, nbar: tuple[float, float],
@@ -257,12 +332,12 @@ def _inputs(cv: Canvas, plan: Plan, g: Geometry, nbar: tuple[float, float],
     half_cut = R("Cnt.a") / 2 + R("M1.c1")
     xs = []
     for name, x in g.pad_x.items():
-        cols = [i for i, n in enumerate(plan.gates) if n == name]
-        if cols != list(range(cols[0], cols[-1] + 1)):
-            raise ParameterError(f"plan: gates of {name} must be adjacent")
-        bx0 = min(g.gate_x[cols[0]][0], x - half)
-        bx1 = max(g.gate_x[cols[-1]][1], x + half)
-        for bar, y in ((nbar, y_npad), (pbar, y_ppad)):
+        for row_gates, bar, y in ((plan.gates, nbar, y_npad), (plan.pmos_gates(), pbar, y_ppad)):
+            cols = [i for i, n in enumerate(row_gates) if n == name]
+            if not cols or cols != list(range(cols[0], cols[-1] + 1)):
+                raise ParameterError(f"plan: gates of {name} must be adjacent, in both rows")
+            bx0 = min(g.gate_x[cols[0]][0], x - half)
+            bx1 = max(g.gate_x[cols[-1]][1], x + half)
             cv.box("GatPoly", bx0, bar[0], bx1, bar[1])
             poly_contact(cv, x, y)
         cv.pin("Metal1", name, x - lw / 2, y_npad - half_cut, x + lw / 2, y_ppad + half_cut)
@@ -341,7 +416,8 @@ def _m2_join(cv: Canvas, xs: list[float], y: float) -> None:
 def cell_width(p: GateParams, lim: Limits, plan: Plan) -> float:
     """The cell width for ``p``; raises ParameterError when it is out of range."""
     frame = check(p, lim)
-    return frame.width_for(_needed_x(frame, geometry(plan, frame.activ_x0, p.l)))
+    return frame.width_for(_needed_x(frame, geometry(plan, frame.activ_x0, p.l,
+                                                     left_pad_min(frame))))
 
 
 def sweep_valid(rng: random.Random, make: Callable[[random.Random], GateParams],

@@ -20,7 +20,7 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from .. import tech, template
+from .. import gates, tech, template
 from ..frame import Frame, new_cell
 from ..primitives import (ParameterError, check_grid, check_range, grid_uniform, poly_contact,
                           sd_end_width, sd_strip_width, transistor_row)
@@ -50,8 +50,17 @@ VARIANTS = {
     "inv_4": InvParams(nf=4),
     "inv_1_vdd": InvParams(nf=1, domain="VDD"),
 }
+
+
+def _ring_variant() -> InvParams:
+    """The header study's ring inverter (sensor/design.json "ring", via gates.ring_sizes)."""
+    r = gates.ring_sizes()
+    return InvParams(nf=1, wn=r.wn, wp=r.wp, l=r.l, domain="VDDL", flavour=r.flavour)
+
+
+VARIANTS["inv_1_hv"] = _ring_variant()
 KIT_CELL = {"inv_1": "sg13g2_inv_1", "inv_2": "sg13g2_inv_2", "inv_4": "sg13g2_inv_4",
-            "inv_1_vdd": "sg13g2_inv_1"}
+            "inv_1_vdd": "sg13g2_inv_1", "inv_1_hv": "sg13g2_inv_1"}
 PINS = {"A": "input", "Y": "output"}
 FUNCTION = {"Y": "!A"}
 
