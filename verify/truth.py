@@ -47,10 +47,13 @@ MOS_CORNERS = ("tt", "ss")
 HIGH, LOW = 0.8, 0.2  # output level limits, fraction of the output's supply
 # Time per truth-table row. The check is the function (levels after settling), not speed.
 # At 1.2 V a row of 1 us is ample. On VDDL the cells run in (deep) subthreshold: the ring
-# of sensor/design.json runs at about 6.5 Hz at ss, -40 C (about 11 ms a stage), so a VDDL
-# row lasts 0.2 s (about 18 stage delays); ngspice takes long steps on the flat parts.
+# of sensor/design.json runs at about 6.5 Hz at ss, -40 C (about 11 ms a stage on average).
+# Its slowest stage, the hv NAND2 start stage (2 x 0.6 um series NMOS), measured on the
+# extracted cell at ss, -40 C, 0.237 V: Y reaches 0.2 VDDL after 0.2-0.3 s (the pull-down
+# fights the PMOS leakage). A VDDL row lasts 0.5 s, so the check is the settled level;
+# ngspice takes long steps on the flat parts.
 STEP = 1e-6
-STEP_VDDL = 0.2
+STEP_VDDL = 0.5
 EDGE = 1e-4  # input edge, as a fraction of the row time
 C_LOAD = 2e-15
 R_PULL = 10e6

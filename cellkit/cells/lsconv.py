@@ -1,23 +1,38 @@
 """Split-level converter: input A in the VDDL (header) domain, output Y = A at 1.2 V (VDD).
 
-Topology (cdl/lhc_lsconv.cdl, hand-written): a Wilson-current-mirror level shifter.
-An input inverter on VDDL makes AN. On the VDD side MN1 (gate A) pulls N1 down through MP5
-into the diode MP3 (N2), whose mirror MP4 raises OB; MN2 (gate AN) pulls OB down. MP5 has its
-gate on OB, so the mirror current stops once OB is high: no static current in either state.
-An output inverter on VDD gives Y = !OB = A.
+Topology (cdl/lhc_lsconv.cdl, hand-written by the simulation study, issue 8): a
+leakage-limited cross-coupled converter.
 
-Sides: the LEFT part is a VDDL-domain frame (its NWell at VDDL, ntap ring tied to the VDDL
-Metal2 line, which runs out of the left edge): abut the VDDL ring-row segment there. The RIGHT
-part is a VDD-domain frame (NWell at VDD): abut VDD cells (the counters) there. Between the two
-parts a gap of whole sites keeps the two NWells NW.b1 apart; the Metal1 rails run through it.
-Both parts keep their own closed ptap ring (NMOS) and ntap ring (PMOS).
+* input inverter on VDDL, A -> AB, each side a stack of two lv devices (XI1PA/PB, XI1NA/NB);
+* pull-downs: two stacked lv NMOS per side, X (gates A: XN1A/B) and Z (gates AB: XN2A/B);
+* split pull-ups on VDD: a zero-Vgs lv PMOS limiter (XL1/XL2, gate = source = VDD) in series
+  with a cross-coupled lv PMOS (XC1: X, gate Z; XC2: Z, gate X);
+* output: two lv inverters on VDD, Z -> ZB -> Y (Y = A).
 
-Parameters (um unless said):
-    wn, wp   NMOS / PMOS width of every device (one finger each); ranges from the frames,
-             wp at least enough for a Via1 over the PMOS source of MP5
-    l        channel length, >= 0.13 lv / 0.45 hv, <= L_MAX
-    ring_w   guard-ring width: template range, for hv only up to ``ring_max`` (0.34)
-    flavour  "lv" or "hv" for all devices of the cell
+Layout, three parts side by side, each in its own closed ptap (NMOS) and ntap (PMOS) rings:
+
+* LEFT: a VDDL-domain lv frame (NWell and ntap ring at VDDL, on the template's Metal2 VDDL
+  line) with the input inverter. Its gate contacts sit over the stacks' middle strip, so the
+  VDDL source via and the AB drain strap keep their own columns at any PMOS width.
+* MIDDLE: the output inverters, two library lv inverters on VDD (``inv.draw``), abutted.
+  They are lv, not the study's hv: ThickGateOx must reach past the rails, onto the lv cells
+  of the flipped rows above and below (TGO.b/TGO.d in the abutment arrays); O2 is 2 fingers.
+* RIGHT: the VDD lv core, columns XL1 | N1 stack under XC1 | N2 stack under XC2 | XL2, so X and
+  Z each run as one vertical Metal1 strap from the NMOS drain to the PMOS drain.
+
+Between the parts a gap of whole sites keeps the NWells NW.b1 apart (the left one is VDDL);
+the Metal1 rails run through the gaps.
+Cross-part nets run on horizontal Metal2 lines one track apart: A, AB, Z (from the middle to
+the core) and ZB (inside the middle); X and P1/P2 stay inside the core.
+
+Parameters (um unless said); the defaults are the study's sizes:
+    w_in     finger width of each input-inverter device (N and P), VDDL frame range
+    w_pd     finger width of each stacked pull-down NMOS
+    w_lim    finger width of the limiters, ``nf_lim`` fingers each (even: sources at both ends)
+    w_cc     width of each cross-coupled PMOS (one finger); w_lim and w_cc at least what holds a
+             Via1 on the strap (the P1/P2 line)
+    ring_w   guard-ring width, template.RING_WIDTH_MIN..RING_WIDTH_MAX["lv"]
+Lengths are the lv minimum (0.13), as in the study's schematic (its hv output inverters aside).
 """
 from __future__ import annotations
 
@@ -30,35 +45,50 @@ from .. import template
 from ..blocks import drop_texts, grid_up, krule, line_width, place, via
 from ..frame import Frame, new_cell
 from ..primitives import (Canvas, ParameterError, check_grid, check_range, grid_uniform,
-                          poly_contact, sd_end_width, transistor_row)
+                          poly_contact, sd_end_width, sd_strip_width, transistor_row)
 from . import inv
 
 R = krule
-L_MAX = 1.0
+NF_LIM_MAX = 8
+# output stage: the study's widths, O2 drawn as OUT2_NF fingers of OUT_W
+OUT_W = 0.3
+OUT2_NF = 2
 
 
 @dataclass(frozen=True)
 class LsconvParams:
-    wn: float = 0.74
-    wp: float = 1.12
-    l: float = 0.13
+    w_in: float = 0.3
+    w_pd: float = 0.8
+    w_lim: float = 1.0
+    nf_lim: int = 4
+    w_cc: float = 0.5
     ring_w: float = template.RING_WIDTH_DEFAULT
-    flavour: str = "lv"
 
 
 CELL_TYPE = "lsconv"
 PARAMS = LsconvParams
-# lsconv_1_hv: for an hv ring row (same flavour on the VDDL side, so wells and ThickGateOx
-# continue across the abutment)
-VARIANTS = {"lsconv_1": LsconvParams(),
-            "lsconv_1_hv": LsconvParams(wn=0.6, wp=0.39, l=0.45, flavour="hv")}
+# lsconv_1: the study's converter. The old lsconv_1_hv is gone: the input flavour is the
+# study's choice (lv stacks), not a parameter.
+VARIANTS = {"lsconv_1": LsconvParams()}
 KIT_CELL: dict[str, str] = {}
 PINS = {"A": "input", "Y": "output"}
+PIN_SUPPLY = {"A": "VDDL", "Y": "VDD"}
 FUNCTION = {"Y": "A"}
 
 
-def _frames(p: LsconvParams) -> tuple[Frame, Frame]:
-    return Frame(p.ring_w, "VDDL", p.flavour), Frame(p.ring_w, "VDD", p.flavour)
+def cdl_fields(p: LsconvParams) -> dict[str, str]:
+    lv = template.flavour("lv")
+    f = lambda v: f"{v:.4f}".rstrip("0").rstrip(".")  # noqa: E731
+    return {"nmos": lv.nmos, "pmos": lv.pmos,
+            "l": f(lv.l_min), "w_lim_total": f(p.w_lim * p.nf_lim),
+            "w_o1": f(OUT_W), "w_o2_total": f(OUT_W * OUT2_NF), "nf_o2": str(OUT2_NF)}
+
+
+# ---------------------------------------------------------------- parameters
+
+def _frames(ring_w: float) -> tuple[Frame, Frame, Frame]:
+    """left (VDDL lv), middle (VDD lv), core (VDD lv)."""
+    return Frame(ring_w, "VDDL", "lv"), Frame(ring_w, "VDD", "lv"), Frame(ring_w, "VDD", "lv")
 
 
 def _wp_via_min() -> float:
@@ -67,174 +97,77 @@ def _wp_via_min() -> float:
     return grid_up(2 * (strap_end + R("V1.a") / 2 + R("V1.c1")))
 
 
-def ring_max(flavour: str) -> float:
-    """Widest ring that still leaves a PMOS row wide enough for MP5's source via (hv rows
-    are short: the template's widest hv ring leaves too little)."""
-    ring = template.RING_WIDTH_MAX[flavour]
-    while ring > template.RING_WIDTH_MIN + 1e-9:
-        fl, fr = Frame(ring, "VDDL", flavour), Frame(ring, "VDD", flavour)
-        if min(fl.p_width_max, fr.p_width_max) >= _wp_via_min() - 1e-9:
-            break
-        ring = round(ring - 2 * R("grid"), 6)
-    return ring
-
-
 def ranges(p: LsconvParams) -> dict[str, tuple[float, float]]:
-    fl, fr = _frames(p)
-    return {"wn": (max(fl.width_min, fr.width_min), min(fl.n_width_max, fr.n_width_max)),
-            "wp": (max(fl.p_width_min, fr.p_width_min, _wp_via_min()),
-                   min(fl.p_width_max, fr.p_width_max)),
-            "l": (fl.fl.l_min, L_MAX),
-            "ring_w": (template.RING_WIDTH_MIN, ring_max(p.flavour))}
+    left, _, core = _frames(p.ring_w)
+    pmin = max(core.p_width_min, _wp_via_min())
+    return {"w_in": (left.width_min, min(left.n_width_max, left.p_width_max)),
+            "w_pd": (core.width_min, core.n_width_max),
+            "w_lim": (pmin, core.p_width_max),
+            "w_cc": (pmin, core.p_width_max),
+            "nf_lim": (2, NF_LIM_MAX),
+            "ring_w": (template.RING_WIDTH_MIN, template.RING_WIDTH_MAX["lv"])}
 
 
-def check(p: LsconvParams) -> tuple[Frame, Frame]:
-    frames = _frames(p)
+def _out_params(p: LsconvParams, nf: int) -> inv.InvParams:
+    lv = template.flavour("lv")
+    return inv.InvParams(nf, OUT_W, OUT_W, lv.l_min, p.ring_w, "VDD", "lv")
+
+
+def check(p: LsconvParams) -> tuple[Frame, Frame, Frame]:
+    if not isinstance(p.nf_lim, int) or isinstance(p.nf_lim, bool) or p.nf_lim % 2:
+        raise ParameterError(f"nf_lim={p.nf_lim!r} must be an even integer")
+    check_range("ring_w", p.ring_w, template.RING_WIDTH_MIN, template.RING_WIDTH_MAX["lv"])
+    check_grid("ring_w", p.ring_w, 2)
+    frames = _frames(p.ring_w)
     r = ranges(p)
-    for name in ("ring_w", "wn", "wp", "l"):
-        check_range(f"{name} ({p.flavour})", getattr(p, name), *r[name])
-        check_grid(name, getattr(p, name))
+    for name in ("w_in", "w_pd", "w_lim", "w_cc", "nf_lim"):
+        check_range(name, getattr(p, name), *r[name])
+        if name != "nf_lim":
+            check_grid(name, getattr(p, name))
+    inv.check(_out_params(p, 1))
+    inv.check(_out_params(p, OUT2_NF))
     return frames
 
 
 def sweep(rng: random.Random) -> LsconvParams:
-    flavour = rng.choice(template.FLAVOURS)
-    ring_w = grid_uniform(rng, template.RING_WIDTH_MIN, ring_max(flavour), 2)
-    r = ranges(LsconvParams(ring_w=ring_w, flavour=flavour))
-    return LsconvParams(grid_uniform(rng, *r["wn"]), grid_uniform(rng, *r["wp"]),
-                        grid_uniform(rng, *r["l"]), ring_w, flavour)
+    ring_w = grid_uniform(rng, template.RING_WIDTH_MIN, template.RING_WIDTH_MAX["lv"], 2)
+    r = ranges(LsconvParams(ring_w=ring_w))
+    return LsconvParams(grid_uniform(rng, *r["w_in"]), grid_uniform(rng, *r["w_pd"]),
+                        grid_uniform(rng, *r["w_lim"]), 2 * rng.randint(1, NF_LIM_MAX // 2),
+                        grid_uniform(rng, *r["w_cc"]), ring_w)
 
 
 def extremes() -> list[LsconvParams]:
     out = []
-    for flavour in template.FLAVOURS:
-        for ring_w in (template.RING_WIDTH_MIN, ring_max(flavour)):
-            r = ranges(LsconvParams(ring_w=ring_w, flavour=flavour))
-            out.append(LsconvParams(r["wn"][0], r["wp"][0], r["l"][0], ring_w, flavour))
-            out.append(LsconvParams(r["wn"][1], r["wp"][1], r["l"][1], ring_w, flavour))
+    for ring_w in (template.RING_WIDTH_MIN, template.RING_WIDTH_MAX["lv"]):
+        r = ranges(LsconvParams(ring_w=ring_w))
+        for end, nf in ((0, 2), (1, NF_LIM_MAX)):
+            out.append(LsconvParams(r["w_in"][end], r["w_pd"][end], r["w_lim"][end], nf,
+                                    r["w_cc"][end], ring_w))
+        # mixed: narrow limiter with a wide cross-coupled device and the reverse
+        out.append(LsconvParams(r["w_in"][0], r["w_pd"][1], r["w_lim"][0], 2, r["w_cc"][1], ring_w))
+        out.append(LsconvParams(r["w_in"][1], r["w_pd"][0], r["w_lim"][1], 4, r["w_cc"][0], ring_w))
     return out
 
 
-# ---------------------------------------------------------------- drawing
+# ---------------------------------------------------------------- geometry helpers
 
-@dataclass
-class Column:
-    s0: float  # gate-contact / source strip
-    s1: float  # drain strip
-
-
-def _inv_params(p: LsconvParams) -> inv.InvParams:
-    return inv.InvParams(1, p.wn, p.wp, p.l, p.ring_w, "VDDL", p.flavour)
-
-
-def _gap(frame: Frame) -> float:
-    """Whole sites between the VDDL and VDD parts: their NWells (ring + enclosure past each
-    edge) stay NW.b1 apart."""
-    e = R("NW.e1") if frame.fl.thick_oxide else R("NW.e")
-    return template.sites(R("NW.b1") + frame.w + 2 * e) * template.SITE_WIDTH
+def _strip_x(x0: float, nf: int, l: float, i: int) -> float:
+    """Centre of contacted strip i of a plain nf-finger row starting at x0 (transistor_row)."""
+    a, c = R("Cnt.a"), R("Cnt.c")
+    if i == 0:
+        return round(x0 + c + a / 2, 6)
+    if i == nf:
+        return round(x0 + 2 * sd_end_width() + nf * l + (nf - 1) * sd_strip_width() - c - a / 2, 6)
+    return round(x0 + sd_end_width() + i * l + (i - 0.5) * sd_strip_width(), 6)
 
 
-def draw(layout: kdb.Layout, name: str, p: LsconvParams) -> kdb.Cell:
-    fl, fr = check(p)
-    cv = new_cell(layout, name)
-    # left: the input inverter A -> AN on VDDL (the library inverter, its Y label removed)
-    left = inv.draw(layout, f"{name}__in", _inv_params(p))
-    drop_texts(left, {"Y"})
-    w_left = inv.check_size(_inv_params(p))
-    place(cv, left, 0.0)
-    gap = _gap(fl)
-    x_right = round(w_left + gap, 6)
-    right_cv = new_cell(layout, f"{name}__out")
-    cols, w_right = _draw_right(right_cv, fr, p)
-    place(cv, right_cv.cell, x_right)
-    rail = template.RAIL_WIDTH
-    cv.box("Metal1", w_left, -rail / 2, x_right, rail / 2)
-    cv.box("Metal1", w_left, fl.height - rail / 2, x_right, fl.height + rail / 2)
-    _cross_routes(cv, fl, p, cols, x_right)
-    cv.box("prBoundary", 0, 0, x_right + w_right, fl.height)
-    cv.cell.flatten(-1, True)
-    return cv.cell
+def _row_len(nf: int, l: float) -> float:
+    return round(2 * sd_end_width() + nf * l + (nf - 1) * sd_strip_width(), 6)
 
 
-def _bars(frame: Frame, p: LsconvParams) -> tuple[tuple[float, float], tuple[float, float]]:
-    p_y0 = round(frame.p_activ_y1 - p.wp, 6)
-    return frame.n_bar(frame.n_activ_y0 + p.wn), frame.p_bar(p_y0)
-
-
-def _column(cv: Canvas, frame: Frame, p: LsconvParams, x0: float, nmos: bool) -> Column:
-    """One PMOS (and optionally one NMOS) finger at x0, each with its gate bar and a gate
-    contact over strip 0; returns the strip centres."""
-    nbar, pbar = _bars(frame, p)
-    n_y0, p_y1 = frame.n_activ_y0, frame.p_activ_y1
-    p_y0 = round(p_y1 - p.wp, 6)
-    endcap = R("Gat.c")
-    prow = transistor_row(cv, x0, p_y0, p.wp, [p.l], [True, True], p_y0 - pbar[0], endcap)
-    ax0, ay0, ax1, ay1 = prow.activ
-    cv.box("pSD", ax0 - R("pSD.c"), ay0 - frame.fl.psd_gate, ax1 + R("pSD.c"), ay1 + frame.fl.psd_gate)
-    gx1 = prow.gates[-1][1]
-    cv.box("GatPoly", x0, pbar[0], gx1, pbar[1])
-    poly_contact(cv, prow.strips[0], (pbar[0] + pbar[1]) / 2)
-    if nmos:
-        transistor_row(cv, x0, n_y0, p.wn, [p.l], [True, True], endcap, nbar[1] - n_y0 - p.wn)
-        cv.box("GatPoly", x0, nbar[0], gx1, nbar[1])
-        poly_contact(cv, prow.strips[0], (nbar[0] + nbar[1]) / 2)
-    return Column(prow.strips[0], prow.strips[1])
-
-
-def _draw_right(cv: Canvas, frame: Frame, p: LsconvParams) -> tuple[list[Column], float]:
-    """The VDD part in its own coordinates: columns MN1/MP5, MP3, MN2/MP4, MNO/MPO."""
-    pitch = round(2 * sd_end_width() + p.l + R("Act.b") + R("M2.c1"), 6)
-    x = frame.activ_x0
-    cols = []
-    for has_n in (True, False, True, True):
-        cols.append(_column(cv, frame, p, x, has_n))
-        x = round(x + pitch, 6)
-    width = frame.width_for(x - pitch + 2 * sd_end_width() + p.l)
-    nbar, pbar = _bars(frame, p)
-    nbar_c, pbar_c = (nbar[0] + nbar[1]) / 2, (pbar[0] + pbar[1]) / 2
-    n_y0, p_y1 = frame.n_activ_y0, frame.p_activ_y1
-    p_y0 = round(p_y1 - p.wp, 6)
-    end = R("Cnt.c") - R("M1.c1")
-    pin_w = R("V1.a") + 2 * R("V1.c")
-    half_cut = R("Cnt.a") / 2 + R("M1.c1")
-    c1, c2, c3, c4 = cols
-    # supplies: NMOS sources to VSS, PMOS sources of MP3, MP4, MPO to VDD (MP5's is N2)
-    for c in (c1, c3, c4):
-        frame.source_tie(cv, c.s0, n_y0 + p.wn - end, "n")
-    for c in (c2, c3, c4):
-        frame.source_tie(cv, c.s0, p_y0 + end, "p")
-    # N1 (c1), OB (c3) and Y (c4) drains: one strap from NMOS to PMOS
-    for c in (c1, c3):
-        Frame.strap(cv, c.s1, n_y0 + end, p_y1 - end)
-    cv.pin("Metal1", "Y", c4.s1 - pin_w / 2, n_y0 + end, c4.s1 + pin_w / 2, p_y1 - end)
-    # output inverter gates joined (OB)
-    cv.box("Metal1", c4.s0 - R("Cnt.a") / 2, nbar_c - half_cut, c4.s0 + R("Cnt.a") / 2, pbar_c + half_cut)
-    # N2: MP3 diode (drain strap down to its gate contact), on to MP4's gate, and MP5's source
-    cv.box("Metal1", c2.s1 - R("Cnt.a") / 2, pbar_c - R("Cnt.a") / 2, c2.s1 + R("Cnt.a") / 2, p_y1 - end)
-    cv.box("Metal1", c2.s0, pbar_c - R("Cnt.a") / 2, c3.s0, pbar_c + R("Cnt.a") / 2)
-    cv.box("Metal1", c1.s0 - R("Cnt.a") / 2, p_y0 + end, c1.s0 + R("Cnt.a") / 2, p_y1 - end)
-    y_n2 = grid_up(p_y0 + end + R("V1.a") / 2 + R("V1.c1"))
-    for x in (c1.s0, c2.s1):
-        via(cv, 1, x, y_n2)
-    # a short MP5 source strap alone would miss the Metal1 area M1.d: widen it at the via
-    half_w, half_h = gate_via_width() / 2, R("V1.a") / 2 + R("V1.c1")
-    cv.box("Metal1", c1.s0 - half_w, y_n2 - half_h, c1.s0 + half_w, y_n2 + half_h)
-    m2 = line_width("Metal2") / 2
-    cap = R("V1.a") / 2 + R("M2.c1")
-    cv.box("Metal2", c1.s0 - cap, y_n2 - m2, c2.s1 + cap, y_n2 + m2)
-    # OB: MP5's gate, the OB drain strap and the output inverter's gates, on Metal2 at the
-    # PMOS bar height
-    via(cv, 1, c3.s1, pbar_c)
-    for x in (c1.s0, c4.s0):
-        gate_via(cv, x, pbar_c)
-    cv.box("Metal2", c1.s0 - cap, pbar_c - m2, c4.s0 + cap, pbar_c + m2)
-    # every gate contact sits next to an inner ring segment: keep that segment's contact
-    # pads away from it (as from the lines that cross the segment)
-    gate_pad = gate_via_width() / 2
-    crossings = [(x - pin_w / 2, x + pin_w / 2) for x in (c1.s1, c3.s1, c4.s1)]
-    crossings += [(x - gate_pad, x + gate_pad) for x in (c1.s0, c2.s0, c3.s0, c4.s0)]
-    frame.draw(cv, width, crossings)
-    return cols, width
+def _stack_len(l: float) -> float:
+    return round(2 * sd_end_width() + 2 * l + R("Gat.b"), 6)
 
 
 def gate_via_width() -> float:
@@ -250,21 +183,229 @@ def gate_via(cv: Canvas, x: float, y: float) -> None:
     cv.box("Metal1", x - half_w, y - half_h, x + half_w, y + half_h)
 
 
-def _cross_routes(cv: Canvas, frame: Frame, p: LsconvParams, cols: list[Column], xr: float) -> None:
-    """A and AN from the input inverter to the VDD part, on Metal2 below the OB line."""
-    nbar, _ = _bars(frame, p)
-    nbar_c = (nbar[0] + nbar[1]) / 2
-    # the inverter's strips, as inv.draw places them (one finger)
-    a = R("Cnt.a")
-    x_a = frame.activ_x0 + R("Cnt.c") + a / 2
-    x_an = frame.activ_x0 + 2 * sd_end_width() + p.l - R("Cnt.c") - a / 2
-    c1, c3 = cols[0], cols[2]
+def strap_via(cv: Canvas, x: float, y: float) -> None:
+    """Via1 on a short S/D strap, its Metal1 widened so the strap alone meets M1.d."""
+    via(cv, 1, x, y)
+    half_w, half_h = gate_via_width() / 2, R("V1.a") / 2 + R("V1.c1")
+    cv.box("Metal1", x - half_w, y - half_h, x + half_w, y + half_h)
+
+
+def _gap(ring_w: float) -> float:
+    """Whole sites between parts: NWells (ring + enclosure past each edge) NW.b1 apart."""
+    e = max(R("NW.e1"), R("NW.e"))
+    return template.sites(R("NW.b1") + ring_w + 2 * e) * template.SITE_WIDTH
+
+
+def _col_gap() -> float:
+    """Activ gap between core columns: end strips' gate-via pads keep M1.b, Metal2 pads M2.b."""
+    end = R("Cnt.c") + R("Cnt.a") / 2
+    return grid_up(max(R("Act.b"), gate_via_width() - 2 * end + R("M1.b"),
+                       R("V1.a") + 2 * R("M2.c1") - 2 * end + R("M2.b")))
+
+
+def _pin_w() -> float:
+    return R("V1.a") + 2 * R("V1.c")
+
+
+def _strap(cv: Canvas, x: float, y0: float, y1: float) -> None:
+    Frame.strap(cv, x, y0, y1)
+
+
+# ---------------------------------------------------------------- drawing
+
+@dataclass
+class Left:
+    width: float
+    x_a: float  # A strap
+    x_ab: float  # AB strap
+
+
+@dataclass
+class Core:
+    width: float
+    x_n1g: float  # N1 gate contact (A)
+    x_n2g: float  # N2 gate contact (AB)
+    x_z: float  # Z strap
+    y_a: float  # NMOS gate-contact centre
+
+
+def draw(layout: kdb.Layout, name: str, p: LsconvParams) -> kdb.Cell:
+    fl, _, fc = check(p)
+    cv = new_cell(layout, name)
+    left_cv = new_cell(layout, f"{name}__in")
+    y_a = sum(fc.n_bar(fc.n_activ_y0 + p.w_pd)) / 2  # the A line: the core's NMOS gate height
+    left = _draw_left(left_cv, fl, p, y_a)
+    place(cv, left_cv.cell, 0.0)
+    gap = _gap(p.ring_w)
+    # middle: the output inverters, O1 (Z -> ZB) and O2 (ZB -> Y), abutted
+    xm = round(left.width + gap, 6)
+    o1 = inv.draw(layout, f"{name}__o1", _out_params(p, 1))
+    o2 = inv.draw(layout, f"{name}__o2", _out_params(p, OUT2_NF))
+    drop_texts(o1, {"A", "Y"})
+    drop_texts(o2, {"A"})
+    w1, w2 = inv.check_size(_out_params(p, 1)), inv.check_size(_out_params(p, OUT2_NF))
+    place(cv, o1, xm)
+    place(cv, o2, round(xm + w1, 6))
+    xc = round(xm + w1 + w2 + gap, 6)
+    core_cv = new_cell(layout, f"{name}__core")
+    core = _draw_core(core_cv, fc, p)
+    place(cv, core_cv.cell, xc)
+    rail = template.RAIL_WIDTH
+    h = template.CELL_HEIGHT
+    for x0, x1 in ((left.width, xm), (xm + w1 + w2, xc)):
+        cv.box("Metal1", x0, -rail / 2, x1, rail / 2)
+        cv.box("Metal1", x0, h - rail / 2, x1, h + rail / 2)
+    # Metal2 lines, one track apart from the core's NMOS gate-contact height up
+    out_x0 = Frame(p.ring_w, "VDD", "lv").activ_x0
+    l_out = template.flavour("lv").l_min
+    x_o1a = xm + _strip_x(out_x0, 1, l_out, 0)
+    x_o1y = xm + _strip_x(out_x0, 1, l_out, 1)
+    x_o2a = xm + w1 + _strip_x(out_x0, OUT2_NF, l_out, 0)
+    pitch = template.TRACK_PITCH
+    y_a = core.y_a
+    y_ab, y_z, y_zb = (round(y_a + k * pitch, 6) for k in (1, 2, 4))
     m2 = line_width("Metal2") / 2
     cap = R("V1.a") / 2 + R("M2.c1")
-    y_an = round(nbar_c + 2 * m2 + R("M2.b"), 6)
-    for x in (x_a, xr + c1.s0, xr + c3.s0):
-        gate_via(cv, x, nbar_c)
-    via(cv, 1, x_an, y_an)
-    cv.box("Metal2", x_a - cap, nbar_c - m2, xr + c1.s0 + cap, nbar_c + m2)
-    cv.box("Metal2", x_an - cap, y_an - m2, xr + c3.s0 + m2, y_an + m2)
-    cv.box("Metal2", xr + c3.s0 - m2, nbar_c, xr + c3.s0 + m2, y_an + m2)
+    # A: the input strap to N1's gate
+    via(cv, 1, left.x_a, y_a)
+    gate_via(cv, xc + core.x_n1g, y_a)
+    cv.box("Metal2", left.x_a - cap, y_a - m2, xc + core.x_n1g + cap, y_a + m2)
+    # AB: the input inverter's output to N2's gate (down one track at its end)
+    via(cv, 1, left.x_ab, y_ab)
+    gate_via(cv, xc + core.x_n2g, y_a)
+    cv.box("Metal2", left.x_ab - cap, y_ab - m2, xc + core.x_n2g + m2, y_ab + m2)
+    cv.box("Metal2", xc + core.x_n2g - m2, y_a, xc + core.x_n2g + m2, y_ab + m2)
+    # Z: from the core's Z strap to O1's input (the core draws its own Z branch to XC1)
+    via(cv, 1, x_o1a, y_z)
+    cv.box("Metal2", x_o1a - cap, y_z - m2, xc + core.x_z + cap, y_z + m2)
+    # ZB: O1's output to O2's input
+    for x in (x_o1y, x_o2a):
+        via(cv, 1, x, y_zb)
+    cv.box("Metal2", x_o1y - cap, y_zb - m2, x_o2a + cap, y_zb + m2)
+    cv.box("prBoundary", 0, 0, xc + core.width, h)
+    cv.cell.flatten(-1, True)
+    return cv.cell
+
+
+def _draw_left(cv: Canvas, frame: Frame, p: LsconvParams, y_a: float) -> Left:
+    """Input inverter on VDDL: PMOS stack [VDDL | . | AB] over NMOS stack [VSS | . | AB]."""
+    l = template.flavour("lv").l_min
+    x0, n_y0, p_y1 = frame.activ_x0, frame.n_activ_y0, frame.p_activ_y1
+    w = p.w_in
+    p_y0 = round(p_y1 - w, 6)
+    nbar, pbar = frame.n_bar(n_y0 + w), frame.p_bar(p_y0)
+    endcap = R("Gat.c")
+    stack = [True, False, True]
+    nrow = transistor_row(cv, x0, n_y0, w, [l, l], stack, endcap, nbar[1] - n_y0 - w)
+    prow = transistor_row(cv, x0, p_y0, w, [l, l], stack, p_y0 - pbar[0], endcap)
+    ax0, ay0, ax1, ay1 = prow.activ
+    cv.box("pSD", ax0 - R("pSD.c"), ay0 - frame.fl.psd_gate, ax1 + R("pSD.c"), ay1 + frame.fl.psd_gate)
+    gx0, gx1 = nrow.gates[0][0], nrow.gates[-1][1]
+    for bar in (nbar, pbar):
+        cv.box("GatPoly", gx0, bar[0], gx1, bar[1])
+    x_a = round((nrow.gates[0][1] + nrow.gates[1][0]) / 2, 6)  # middle strip
+    yn, yp = (nbar[0] + nbar[1]) / 2, (pbar[0] + pbar[1]) / 2
+    poly_contact(cv, x_a, yn)
+    poly_contact(cv, x_a, yp)
+    pin_w = _pin_w()
+    half_cut = R("Cnt.a") / 2 + R("M1.c1")
+    # the A strap reaches down to the A line's via (over the stack's uncontacted middle strip)
+    y_lo = min(yn - half_cut, y_a - R("V1.a") / 2 - R("V1.c1"))
+    cv.pin("Metal1", "A", x_a - pin_w / 2, y_lo, x_a + pin_w / 2, yp + half_cut)
+    end = R("Cnt.c") - R("M1.c1")
+    xs, x_ab = nrow.strips[0], nrow.strips[2]
+    frame.source_tie(cv, xs, n_y0 + w - end, "n")
+    frame.source_tie(cv, xs, p_y0 + end, "p", p_y1 - end)
+    _strap(cv, x_ab, n_y0 + end, p_y1 - end)
+    width = frame.width_for(ax1)
+    gpad = gate_via_width() / 2
+    frame.draw(cv, width, [(x_a - gpad, x_a + gpad), (x_ab - pin_w / 2, x_ab + pin_w / 2)])
+    return Left(width, x_a, x_ab)
+
+
+def _draw_core(cv: Canvas, frame: Frame, p: LsconvParams) -> Core:
+    """XL1 | N1 stack under XC1 (X strap right) | N2 stack under XC2 (Z strap left) | XL2."""
+    l = template.flavour("lv").l_min
+    n_y0, p_y1 = frame.n_activ_y0, frame.p_activ_y1
+    endcap = R("Gat.c")
+    end = R("Cnt.c") - R("M1.c1")
+    g = _col_gap()
+    pin_w = _pin_w()
+    m2 = line_width("Metal2") / 2
+    cap = R("V1.a") / 2 + R("M2.c1")
+    ls, lc, ll = _stack_len(l), _row_len(1, l), _row_len(p.nf_lim, l)
+    nbar = frame.n_bar(n_y0 + p.w_pd)
+    y_nb = round((nbar[0] + nbar[1]) / 2, 6)
+    y_p = round(p_y1 - end - R("V1.a") / 2 - R("V1.c1"), 6)  # P1/P2 line: top of the straps
+
+    def prow(x0: float, w: float, nf: int, contact: int) -> tuple[list[float], float]:
+        """A PMOS row with its bar and one gate contact over strip ``contact``."""
+        y0 = round(p_y1 - w, 6)
+        bar = frame.p_bar(y0)
+        row = transistor_row(cv, x0, y0, w, [l] * nf, [True] * (nf + 1), y0 - bar[0], endcap)
+        bx0 = x0 if contact == 0 else row.gates[0][0]
+        bx1 = row.activ[2] if contact == nf else row.gates[-1][1]
+        cv.box("GatPoly", bx0, bar[0], bx1, bar[1])
+        yb = round((bar[0] + bar[1]) / 2, 6)
+        poly_contact(cv, row.strips[contact], yb)
+        return row.strips, yb
+
+    def nstack(x0: float, contact: int) -> list[float]:
+        row = transistor_row(cv, x0, n_y0, p.w_pd, [l, l], [True, False, True], endcap,
+                             nbar[1] - n_y0 - p.w_pd)
+        bx0 = x0 if contact == 0 else row.gates[0][0]
+        bx1 = row.activ[2] if contact == 2 else row.gates[-1][1]
+        cv.box("GatPoly", bx0, nbar[0], bx1, nbar[1])
+        poly_contact(cv, row.strips[contact], y_nb)
+        return row.strips
+
+    # XL1 (gate contact over its left source strip)
+    x = frame.activ_x0
+    sl1, yl1 = prow(x, p.w_lim, p.nf_lim, 0)
+    xa_p = round(x + ll + g, 6)  # XC1
+    xa_n = round(xa_p + lc - ls, 6)  # N1, right-aligned with XC1
+    sc1, yc = prow(xa_p, p.w_cc, 1, 0)
+    sn1 = nstack(xa_n, 0)
+    xb = round(xa_p + lc + g, 6)  # XC2 and N2, left-aligned
+    sc2, _ = prow(xb, p.w_cc, 1, 1)
+    sn2 = nstack(xb, 2)
+    xl2 = round(xb + max(lc, ls) + g, 6)
+    sl2, yl2 = prow(xl2, p.w_lim, p.nf_lim, p.nf_lim)
+    x_end = round(xl2 + ll, 6)
+    p_y0_min = round(p_y1 - max(p.w_lim, p.w_cc), 6)
+    cv.box("pSD", frame.activ_x0 - R("pSD.c"), p_y0_min - frame.fl.psd_gate,
+           x_end + R("pSD.c"), p_y1 + frame.fl.psd_gate)
+    # supplies: stack sources to VSS, limiter sources (and gates: zero Vgs) to VDD
+    for xs in (sn1[0], sn2[2]):
+        frame.source_tie(cv, xs, n_y0 + p.w_pd - end, "n")
+    yl_y0 = round(p_y1 - p.w_lim, 6)
+    for strips, yb, gate_strip in ((sl1, yl1, 0), (sl2, yl2, p.nf_lim)):
+        for i in range(0, p.nf_lim + 1, 2):
+            frame.source_tie(cv, strips[i], yb if i == gate_strip else yl_y0 + end, "p")
+    # X (N1 drain, XC1 drain) and Z (N2 drain, XC2 drain): straps NMOS to PMOS
+    x_x, x_z = sn1[2], sn2[0]
+    for xs in (x_x, x_z):
+        _strap(cv, xs, n_y0 + end, p_y1 - end)
+    # P1 / P2: limiter drains to the cross-coupled sources on Metal2 at the top of the straps
+    for drains, src in (([sl1[i] for i in range(1, p.nf_lim, 2)], sc1[0]),
+                        ([sl2[i] for i in range(1, p.nf_lim, 2)], sc2[1])):
+        xs_all = drains + [src]
+        for xs in xs_all:
+            strap_via(cv, xs, y_p)
+        cv.box("Metal2", min(xs_all) - cap, y_p - m2, max(xs_all) + cap, y_p + m2)
+    # cross-coupling: X to XC2's gate on Metal2 at the bar height; Z to XC1's gate from the
+    # Z line (drawn by the parent, at y_nb + 2 tracks) up to the bar
+    y_z = round(y_nb + 2 * template.TRACK_PITCH, 6)
+    x_g1, x_g2 = sc1[0], sc2[1]
+    via(cv, 1, x_x, yc)
+    gate_via(cv, x_g2, yc)
+    cv.box("Metal2", x_x - cap, yc - m2, x_g2 + cap, yc + m2)
+    via(cv, 1, x_z, y_z)
+    gate_via(cv, x_g1, yc)
+    cv.box("Metal2", x_g1 - m2, y_z - m2, x_g1 + m2, yc)
+    width = frame.width_for(x_end)
+    gpad = gate_via_width() / 2
+    crossings = [(xs - pin_w / 2, xs + pin_w / 2) for xs in (x_x, x_z)]
+    crossings += [(xs - gpad, xs + gpad) for xs in (sn1[0], sn2[2], x_g1, x_g2, sl1[0], sl2[-1])]
+    frame.draw(cv, width, crossings)
+    return Core(width, sn1[0], sn2[2], x_z, y_nb)

@@ -49,9 +49,22 @@ def _band_value(entry: object) -> float | None:
 
 
 def vddl_for(corner: str) -> tuple[float, str]:
-    """(VDDL in V, where it came from) for a corner name of template.CORNERS."""
+    """(VDDL in V, where it came from) for a corner name of template.CORNERS.
+
+    In order: the header study's operating point at that corner (``vddl_at_corner_v``),
+    the middle of its stated band for the corner's process (``vddl_band_v``), a placeholder."""
     if DESIGN_JSON.exists():
         data = json.loads(DESIGN_JSON.read_text())
+        process = next(p for name, p, *_ in template.CORNERS if name == corner)
+        at = data.get("vddl_at_corner_v", {})
+        if corner in at:
+            return float(at[corner]), f"sensor/design.json:vddl_at_corner_v[{corner}]"
+        band = data.get("vddl_band_v", {})
+        for key in (process, "all"):
+            if key in band:
+                v = _band_value(band[key])
+                if v is not None:
+                    return v, f"sensor/design.json:vddl_band_v[{key}] (middle of the band)"
         for key in ("vddl_band", "vddl", "vddl_per_corner"):
             table = data.get(key)
             if isinstance(table, dict) and corner in table:
