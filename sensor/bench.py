@@ -97,10 +97,25 @@ def ring_subckt(r: Ring, name: str = "lhc_ring7") -> str:
 
 
 def cdl_text(name: str) -> str:
-    """A hand-written CDL subcircuit from ``cdl/``, ready to paste into a deck."""
+    """A hand-written CDL subcircuit from ``cdl/`` as an ngspice subcircuit.
+
+    The layout side keeps ``cdl/lhc_<type>.cdl`` as templates (``{braces}``); these are
+    filled through ``verify.schematic.render`` with the cell's first variant (the study's
+    sizes). Kit devices are subcircuits in ngspice, so CDL ``M`` instances become ``X``.
+    """
     text = (CDL / f"{name}.cdl").read_text()
-    # CDL's "$" comments and ".SUBCKT" case are fine for ngspice; strip CDL-only lines.
-    return "\n".join(l for l in text.splitlines() if not l.upper().startswith(".GLOBAL")) + "\n"
+    if "{" in text:
+        from cellkit.cells import REGISTRY
+        from verify.schematic import render
+        ctype = name.removeprefix("lhc_")
+        params = next(iter(REGISTRY[ctype].VARIANTS.values()))
+        text = render(ctype, name, params)
+    lines = []
+    for line in text.splitlines():
+        if line.upper().startswith(".GLOBAL"):
+            continue
+        lines.append("X" + line[1:] if line[:1] in "Mm" else line)
+    return "\n".join(lines) + "\n"
 
 
 def _head(corner: str, temp: float) -> str:
