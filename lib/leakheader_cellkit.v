@@ -143,18 +143,18 @@ endmodule
 `endcelldefine
 
 `celldefine
-module lhc_lsconv_1 (A, Y);
+module lhc_inv_1_hv (A, Y);
   input A;
   output Y;
-  assign Y = A;
+  assign Y = ~A;
   specify
-    (A +=> Y) = (0, 0);
+    (A -=> Y) = (0, 0);
   endspecify
 endmodule
 `endcelldefine
 
 `celldefine
-module lhc_lsconv_1_hv (A, Y);
+module lhc_lsconv_1 (A, Y);
   input A;
   output Y;
   assign Y = A;
