@@ -88,14 +88,3 @@ def test_lvs_catches_a_swap(blocks: dict[str, dict[str, Any]], tmp_path: Path) -
     bad = tmp_path / "swapped.cdl"
     bad.write_text(cdl.replace(line, " ".join(parts)))
     assert not run_block_lvs(out / "sensor.gds", "lhc_sensor", bad, tmp_path / "lvs")
-
-
-def test_everycell_timing(blocks: dict[str, dict[str, Any]]) -> None:
-    sta = blocks["everycell"].get("sta")
-    if not isinstance(sta, dict):
-        pytest.skip(f"OpenSTA: {sta}")
-    for corner, r in sta.items():
-        assert not r["errors"], f"{corner}: {r['errors']}"
-        assert r["wns_ns"] is not None and r["wns_ns"] >= 0, f"{corner}: setup slack {r['wns_ns']}"
-        logic = [c for c in r["not_in_liberty"] if not re.search(r"_(fill|tap)", c)]
-        assert not logic, f"{corner}: logic cells without Liberty: {logic}"

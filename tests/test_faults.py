@@ -182,7 +182,7 @@ def test_lvs_only_contact_removed(lvs_run: list[tuple[str, bool, bool]]) -> None
 def test_lvs_inner_node_cut(lvs_run: list[tuple[str, bool, bool]]) -> None:
     hits = [r for r in lvs_run if r[0].startswith("inner_cut")]
     if not hits:
-        pytest.skip("no library cell has an inner node on Metal1 to cut "
+        pytest.fail("no library cell has an inner node on Metal1 to cut "
                     f"(types: {sorted(REGISTRY)})")
     assert not any(got for _, _, got in hits)
 
@@ -190,14 +190,14 @@ def test_lvs_inner_node_cut(lvs_run: list[tuple[str, bool, bool]]) -> None:
 def test_lvs_converter_domain(lvs_run: list[tuple[str, bool, bool]]) -> None:
     hits = [r for r in lvs_run if r[0].startswith("domain")]
     if not hits:
-        pytest.skip("no split-level converter in the library yet")
+        pytest.fail("no split-level converter in the library yet")
     assert not any(got for _, _, got in hits)
 
 
 def test_lvs_aoi21_swap(lvs_run: list[tuple[str, bool, bool]]) -> None:
     hits = [r for r in lvs_run if r[0].startswith("swap")]
     if not hits:
-        pytest.skip("no aoi21 cell in the library yet")
+        pytest.fail("no aoi21 cell in the library yet")
     assert not any(got for _, _, got in hits)
 
 
@@ -221,7 +221,6 @@ def move_first_signal_pin(text: str, dx: float = 1.0) -> tuple[str, str]:
     return "\n".join(out) + "\n", moved
 
 
-@pytest.mark.skipif(not LEF.exists(), reason="lib/leakheader_cellkit.lef not written yet")
 def test_lefcheck_good_and_moved_pin() -> None:
     layout = lefcheck.library_layout()
     good = lefcheck.check(LEF, layout)
@@ -236,7 +235,6 @@ def test_lefcheck_good_and_moved_pin() -> None:
     assert len(failing) == 1 and any(f".{pin}:" in f for f in next(iter(failing.values()))), failing
 
 
-@pytest.mark.skipif(not LEF.exists(), reason="lib/leakheader_cellkit.lef not written yet")
 def test_lefcheck_size_mismatch() -> None:
     layout = lefcheck.library_layout()
     text = LEF.read_text()
@@ -267,7 +265,6 @@ def converters() -> list[tuple[str, str, Any]]:
     return out
 
 
-@pytest.mark.skipif(not converters(), reason="no split-level converter in the library yet")
 def test_converter_input_domain_on_vdd_fails() -> None:
     """The converter's input stage tied to the 1.2 V rail: the domain check (connectivity of
     the extracted netlist) fails; the good copy passes it."""
