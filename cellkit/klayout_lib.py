@@ -49,7 +49,9 @@ class CellLibrary(kdb.Library):
         super().__init__()
         self.description = "leakheader-cellkit: IHP SG13G2 cells for leakage-header temperature sensors"
         for cell_type, module in REGISTRY.items():
-            self.layout().register_pcell(cell_type, CellPCell(module))
+            # one subclass per cell type: the helper keeps its parameter accessors on the class
+            decl = type(f"PCell_{cell_type}", (CellPCell,), {})(module)
+            self.layout().register_pcell(cell_type, decl)
         self.register(template.LIBRARY_NAME)
 
 

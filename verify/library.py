@@ -50,14 +50,17 @@ def cases(seed: int, n_random: int, types: list[str] | None = None) -> list[Case
     return out
 
 
-def abutment_rows(layout: kdb.Layout, cells: list[kdb.Cell], top: kdb.Cell, y0: float) -> float:
-    """Three rows: every ordered pair of ``cells`` abutted, plain and mirrored, with the rows
-    above and below flipped so rails and ring segments are shared. Returns the next free y."""
+def abutment_rows(layout: kdb.Layout, cells: list[kdb.Cell], top: kdb.Cell, y0: float,
+                  seq: list[tuple[kdb.Cell, bool]] | None = None) -> float:
+    """Three rows: every ordered pair of ``cells`` abutted, plain and mirrored (or the given
+    sequence of (cell, mirrored)), with the rows above and below flipped so rails and ring
+    segments are shared. Returns the next free y."""
     h = template.CELL_HEIGHT
-    seq: list[tuple[kdb.Cell, bool]] = []
-    for a in cells:
-        for b in cells:
-            seq += [(a, False), (b, False), (a, True), (b, True)]
+    if seq is None:
+        seq = []
+        for a in cells:
+            for b in cells:
+                seq += [(a, False), (b, False), (a, True), (b, True)]
     # row 0 upright; row -1 flipped below (shares VSS); row +1 flipped above (shares VDD)
     for row, (mirror_y, y_shift, order) in enumerate(((False, 0.0, 1), (True, 0.0, -1), (True, 2 * h, 1))):
         x = 0.0
@@ -88,15 +91,27 @@ def build_all(out: Path, seed: int, n_random: int,
     cells = [build.draw(layout, c.cell_type, c.params, c.name) for c in all_cases]
     place_library(layout, cells, "LHC_ALL")
     # abutment: library variants grouped by (domain, flavour), which may share wells
+    # a domain-boundary cell (EDGE_DOMAINS = (left, right), the converter) sits between a cell
+    # of its left domain and one of its right domain, never mirrored
     groups: dict[tuple[str, str], list[kdb.Cell]] = {}
+    boundary: list[tuple[kdb.Cell, tuple[str, str], str]] = []
     for c, cell in zip(all_cases, cells):
-        if c.origin == "variant":
-            key = (getattr(c.params, "domain", "VDD"), getattr(c.params, "flavour", "lv"))
-            groups.setdefault(key, []).append(cell)
+        if c.origin != "variant":
+            continue
+        edges = getattr(REGISTRY[c.cell_type], "EDGE_DOMAINS", None)
+        flavour = getattr(c.params, "flavour", "lv")
+        if edges:
+            boundary.append((cell, edges, flavour))
+            continue
+        groups.setdefault((getattr(c.params, "domain", "VDD"), flavour), []).append(cell)
     abut = layout.create_cell("LHC_ABUT")
     y = 0.0
     for key in sorted(groups):
         y = abutment_rows(layout, groups[key], abut, y) + 10.0
+    for cell, (left, right), flavour in boundary:
+        seq = [(n, False) for n in groups.get((left, flavour), [])] + [(cell, False)] + \
+              [(n, False) for n in groups.get((right, flavour), [])]
+        y = abutment_rows(layout, [], abut, y, seq) + 10.0
     out.mkdir(parents=True, exist_ok=True)
     gds = out / "library_check.gds"
     layout.write(str(gds))

@@ -66,6 +66,8 @@ class LsconvParams:
 
 
 CELL_TYPE = "lsconv"
+# a domain-boundary cell: VDDL cells abut its left edge, VDD cells its right edge
+EDGE_DOMAINS = ("VDDL", "VDD")
 PARAMS = LsconvParams
 # lsconv_1: the study's converter. The old lsconv_1_hv is gone: the input flavour is the
 # study's choice (lv stacks), not a parameter.
