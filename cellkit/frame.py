@@ -113,13 +113,22 @@ class Frame:
         return round(width, 6)
 
     # --------------------------------------------------------------- drawing
-    def draw(self, cv: Canvas, width: float, crossings: list[tuple[float, float]]) -> None:
+    def draw(self, cv: Canvas, width: float, crossings: list[tuple[float, float]] | None,
+             solid: bool = False) -> None:
         """Draw the frame of a cell ``width`` wide. ``crossings`` are the x spans of the cell's
         Metal1 lines that cross the two inner ring segments (inputs, outputs): the inner
-        segments get their contacts (for LU.d) in the free places between them."""
+        segments get their contacts (for LU.d) in the free places between them; ``None``
+        leaves those contacts out (the caller draws its own). ``solid`` draws the taps as
+        solid blocks with the rings' outline, for cells too narrow for a ring with a hole."""
         w, h = self.w, self.height
-        tap_ring(cv, "ptap", -w / 2, -w / 2, width + w / 2, self.ptap_inner[1] + w, w)
-        tap_ring(cv, "ntap", -w / 2, self.ntap_inner[0] - w, width + w / 2, h + w / 2, w)
+        if solid:
+            cv.box("Activ", -w / 2, -w / 2, width + w / 2, self.ptap_inner[1] + w)
+            e = R("pSD.c1")
+            cv.box("pSD", -w / 2 - e, -w / 2 - e, width + w / 2 + e, self.ptap_inner[1] + w + e)
+            cv.box("Activ", -w / 2, self.ntap_inner[0] - w, width + w / 2, h + w / 2)
+        else:
+            tap_ring(cv, "ptap", -w / 2, -w / 2, width + w / 2, self.ptap_inner[1] + w, w)
+            tap_ring(cv, "ntap", -w / 2, self.ntap_inner[0] - w, width + w / 2, h + w / 2, w)
         e = R("NW.e1") if self.fl.thick_oxide else R("NW.e")
         cv.box("NWell", -w / 2 - e, self.nwell_y, width + w / 2 + e, h + w / 2 + e)
         if self.fl.thick_oxide:
@@ -138,7 +147,8 @@ class Frame:
             cv.box("Cont", x - cut / 2, -cut / 2, x + cut / 2, cut / 2)
             if self.domain == "VDD":
                 cv.box("Cont", x - cut / 2, h - cut / 2, x + cut / 2, h + cut / 2)
-        self._inner_contacts(cv, width, crossings)
+        if crossings is not None:
+            self._inner_contacts(cv, width, crossings)
         if self.domain == "VDDL":
             y = template.VDDL_TRACK_Y
             half = template.VDDL_TRACK_WIDTH / 2

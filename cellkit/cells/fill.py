@@ -107,44 +107,9 @@ def ring_fits(frame: Frame, width: float) -> bool:
 
 def draw_solid_frame(cv: Canvas, frame: Frame, width: float, inner_contacts: bool = True) -> None:
     """The Frame of a cell too narrow for a ring with a hole: solid tap blocks with the ring's
-    outline, everything else as ``Frame.draw`` draws it (wells, rails, contacts, VDDL).
-    ``inner_contacts=False`` leaves out the contacts where the inner segments would be (the
-    tap cell draws its own columns there)."""
-    w, h = frame.w, frame.height
-    x0, x1 = -w / 2, width + w / 2
-    cv.box("Activ", x0, -w / 2, x1, frame.ptap_inner[1] + w)
-    e = R("pSD.c1")
-    cv.box("pSD", x0 - e, -w / 2 - e, x1 + e, frame.ptap_inner[1] + w + e)
-    cv.box("Activ", x0, frame.ntap_inner[0] - w, x1, h + w / 2)
-    ne = R("NW.e1") if frame.fl.thick_oxide else R("NW.e")
-    cv.box("NWell", x0 - ne, frame.nwell_y, x1 + ne, h + w / 2 + ne)
-    if frame.fl.thick_oxide:
-        t = R("TGO.a")
-        cv.box("ThickGateOx", x0 - t, -w / 2 - t, x1 + t, h + w / 2 + t)
-    rail = template.RAIL_WIDTH
-    cv.pin("Metal1", "VSS", 0, -rail / 2, width, rail / 2)
-    cv.pin("Metal1", "VDD", 0, h - rail / 2, width, h + rail / 2)
-    cut = R("Cnt.a")
-    site = template.SITE_WIDTH
-    for k in range(int(round(width / site))):  # the Frame's ring-to-rail grid
-        x = (k + 0.5) * site
-        cv.box("Cont", x - cut / 2, -cut / 2, x + cut / 2, cut / 2)
-        if frame.domain == "VDD":
-            cv.box("Cont", x - cut / 2, h - cut / 2, x + cut / 2, h + cut / 2)
-    if inner_contacts:
-        frame._inner_contacts(cv, width, [])  # where the inner segments would be
-    if frame.domain == "VDDL":
-        y = template.VDDL_TRACK_Y
-        half = template.VDDL_TRACK_WIDTH / 2
-        cv.pin("Metal2", "VDDL", 0, y - half, width, y + half)
-        over = R("V1.a") / 2 + R("M2.c1")
-        cv.box("Metal2", -over, y - half, width + over, y + half)
-        for x in (0.0, width):
-            contact_strip(cv, x, frame.ntap_inner[0] - w + R("Cnt.c"),
-                          y - R("V1.a") / 2 - R("V1.c1") - R("M1.c1"))
-            via1(cv, x, y, m2=False)
-            Frame.strap(cv, x, frame.ntap_inner[0] - w + R("Cnt.c"), y)
-    cv.box("prBoundary", 0, 0, width, h)
+    outline, everything else as ``Frame.draw`` draws it. ``inner_contacts=False`` leaves out
+    the contacts where the inner segments would be (the tap cell draws its own columns)."""
+    frame.draw(cv, width, [] if inner_contacts else None, solid=True)
 
 
 # ---------------------------------------------------------------- supply check
