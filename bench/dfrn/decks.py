@@ -16,6 +16,7 @@ from dataclasses import dataclass
 
 from cellkit import spice
 from cellkit.cells import dfrn
+from verify import extract  # noqa: F401 (type of ``sub``)
 from verify.schematic import render
 
 SUPPLY = {"tt": 1.20, "ss": 1.08, "ff": 1.32}
@@ -35,7 +36,7 @@ def _head(corner: str, temp: float) -> str:
 
 
 def _pwl(name: str, node: str, points: list[tuple[float, float]]) -> str:
-    body = " ".join(f"{t:.4e} {v:g}" for t, v in points)
+    body = " ".join(f"{t:.10e} {v:g}" for t, v in points)
     return f"{name} {node} 0 PWL({body})\n"
 
 
@@ -141,9 +142,15 @@ def function_deck(corner: str, temp: float, load: float = 5e-15,
 # ----------------------------------------------------------------- ripple counter
 
 def counter_deck(corner: str, temp: float, freq: float, bursts: tuple[int, ...] = (130, 130),
-                 load: float = 2e-15, p: dfrn.DfrnParams | None = None) -> tuple[str, list[float]]:
+                 load: float = 2e-15, p: dfrn.DfrnParams | None = None,
+                 sub: "extract.Subckt | None" = None, slew: float = SLEW
+                 ) -> tuple[str, list[float]]:
     """Eight flops as a ripple counter; returns the deck and the sample times (one per
-    burst, after its pause) at which the count must equal the edges counted so far."""
+    burst, after its pause) at which the count must equal the edges counted so far.
+
+    ``sub``: an extracted subcircuit (``verify.extract``) used instead of the CDL; its
+    ports are connected by name (Magic orders them its own way). ``slew``: input clock
+    transition (0-100 %), capped at a fifth of the period."""
     vdd = SUPPLY[corner]
     T = 1.0 / freq
     pause = 8e-9  # eight ripple stages settle well within this at every corner
@@ -157,16 +164,26 @@ def counter_deck(corner: str, temp: float, freq: float, bursts: tuple[int, ...] 
             t += T
         t += pause
         samples.append(t - 1e-9)
-    slew = min(SLEW, T / 5)
+    slew = min(slew, T / 5)
     pts = [(0.0, vdd)]
     for te, lvl in clk[1:]:
         pts += [(te, pts[-1][1]), (te + slew, lvl * vdd)]
-    lines = [_head(corner, temp), subckt(p), f"Vdd VDD 0 {vdd:g}\nVss VSS 0 0\n",
+    if sub is None:
+        body, name, order = subckt(p), SUBCKT, ["CLK", "D", "RESET_B", "Q", "QN", "VDD", "VSS"]
+    else:
+        body, name, order = f".include '{sub.path}'\n", sub.name, list(sub.ports)
+    lines = [_head(corner, temp), body, f"Vdd VDD 0 {vdd:g}\nVss VSS 0 0\n",
              _pwl("Vclk", "C0", pts),
              _pwl("Vrb", "RB", [(0.0, 0.0), (rst_end, 0.0), (rst_end + SLEW, vdd)])]
     for i in range(8):
-        lines.append(f"X{i} C{i} QN{i} RB C{i + 1} QN{i} VDD VSS {SUBCKT}\n")
+        nets = {"CLK": f"C{i}", "D": f"QN{i}", "RESET_B": "RB", "Q": f"C{i + 1}",
+                "QN": f"QN{i}", "VDD": "VDD", "VSS": "VSS"}
+        lines.append(f"X{i} {' '.join(nets[n] for n in order)} {name}\n")
         lines.append(f"CL{i} C{i + 1} 0 {load:g}\n")
     probes = " ".join(f"v(C{i + 1})" for i in range(8))
-    lines.append(f".control\ntran 20p {t:.4e}\nwrdata wave.txt {probes}\n.endc\n.end\n")
+    # the largest time step follows the clock period (a slow clock is mostly idle time);
+    # the edges themselves are resolved by ngspice's truncation-error control and the
+    # PWL breakpoints
+    tmax = max(20e-12, T / 8)
+    lines.append(f".option method=gear\n.control\ntran 20p {t:.4e} 0 {tmax:.4g}\nwrdata wave.txt {probes}\n.endc\n.end\n")
     return "".join(lines), samples

@@ -2,6 +2,12 @@
 
     python -m bench.dfrn.run function [--corners tt:27,ss:125 ...]
     python -m bench.dfrn.run counter  [--corners ...]      (fastest clock the counter counts)
+    python -m bench.dfrn.run counter --extracted [--corners ss:125,ff:-40]
+
+``--extracted``: the eight flops are the Magic extraction of the dfrn_1 layout
+(``verify.extract``, every coupling capacitance); the counter counts two bursts of 130 edges
+at the ring's highest frequency (``ring_fmax``: the largest f in reports/header.md), and
+the counter's own fastest clock is searched as for the pre-layout bench.
 
 Function: every corner of tt/ss/ff x -40/27/125 C by default; the flop passes when Q and QN
 match the reference model at every check time (Q above 80 % / below 20 % of the supply).
@@ -15,7 +21,11 @@ import json
 import math
 from dataclasses import asdict, dataclass, field
 
+from pathlib import Path
+
 from cellkit import spice
+from cellkit.cells import dfrn
+from verify import extract
 from . import decks
 
 CORNERS = [(c, t) for c in ("tt", "ss", "ff") for t in (-40.0, 27.0, 125.0)]
@@ -99,12 +109,14 @@ def run_function(points: list[tuple[str, float]]) -> list[FunctionResult]:
 
 # ----------------------------------------------------------------- counter
 
-def counter_point(corner: str, temp: float, freq: float, bursts: tuple[int, ...] = (130, 130)
-                  ) -> tuple[bool, list[int]]:
-    """Does the ripple counter count two bursts of edges at ``freq``? Returns the counts read."""
-    deck, samples = decks.counter_deck(corner, temp, freq, bursts)
-    name = f"dfrn_cnt_{corner}_{temp:g}_{freq / 1e6:.0f}M"
-    spice.run_deck(deck, name)
+def counter_point(corner: str, temp: float, freq: float, bursts: tuple[int, ...] = (130, 130),
+                  sub: extract.Subckt | None = None) -> tuple[bool, list[int]]:
+    """Does the ripple counter count the bursts of edges at ``freq``? Returns the counts read.
+    ``sub``: the extracted flop (default: the CDL)."""
+    deck, samples = decks.counter_deck(corner, temp, freq, bursts, sub=sub)
+    tag = "x" if sub is not None else ""
+    name = f"dfrn_cnt{tag}_{corner}_{temp:g}_{freq / 1e6:.3f}M_{'-'.join(map(str, bursts))}"
+    spice.run_deck(deck, name, timeout=1800)
     names = [f"q{i}" for i in range(8)]
     w = spice.read_wrdata(spice.run_dir(name) / "wave.txt", names)
     vdd = decks.SUPPLY[corner]
@@ -115,33 +127,71 @@ def counter_point(corner: str, temp: float, freq: float, bursts: tuple[int, ...]
             counts.append(-1)
             continue
         counts.append(sum(1 << i for i, b in enumerate(bits) if b > vdd / 2))
-    want, total = [], 0
+    return counts == wanted(bursts), counts
+
+
+def wanted(bursts: tuple[int, ...]) -> list[int]:
+    out, total = [], 0
     for n in bursts:
         total += n
-        want.append(total % 256)
-    return counts == want, counts
+        out.append(total % 256)
+    return out
+
+
+_SUB: dict[str, extract.Subckt] = {}
+
+
+def extracted(p: dfrn.DfrnParams | None = None) -> extract.Subckt:
+    """The dfrn_1 layout (rebuilt from the generator) extracted with Magic, in its own
+    directory build/extract/dfrn_counter/ (cached per process)."""
+    if "sub" not in _SUB:
+        name = "lhc_dfrn_1"
+        work = extract.BUILD / "dfrn_counter"
+        gds = extract.library_gds("dfrn", p or dfrn.DfrnParams(), name, work)
+        _SUB["sub"] = extract.extract(gds, name, work)
+    return _SUB["sub"]
+
+
+HEADER_REPORT = Path(__file__).resolve().parents[2] / "reports" / "header.md"
+
+
+def ring_fmax() -> float:
+    """The ring's highest frequency over every corner and temperature: the largest number
+    in the ``f (Hz)`` rows of reports/header.md (6.48 MHz, ff 125 C, when this was written)."""
+    best = 0.0
+    for line in HEADER_REPORT.read_text().splitlines():
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if len(cells) > 1 and cells[0].endswith(" f (Hz)"):
+            for c in cells[1:]:
+                try:
+                    best = max(best, float(c))
+                except ValueError:
+                    pass  # "-": no oscillation found at that point
+    if best <= 0:
+        raise RuntimeError(f"no ring frequency in {HEADER_REPORT}")
+    return best
 
 
 def fastest_clock(corner: str, temp: float, lo: float = 0.5e9, hi: float = 8e9,
-                  steps: int = 5) -> tuple[float, list[int]]:
+                  steps: int = 5, sub: extract.Subckt | None = None) -> tuple[float, list[int]]:
     """Fastest input clock the counter counts: bisect (geometrically) with a short burst of
     24 edges (the first stages see the full rate), then confirm with the two full bursts
     (every bit toggles, the count wraps), stepping down 10 % until they pass."""
     short = (24,)
-    if not counter_point(corner, temp, lo, short)[0]:
+    if not counter_point(corner, temp, lo, short, sub)[0]:
         return math.nan, []
-    if counter_point(corner, temp, hi, short)[0]:
+    if counter_point(corner, temp, hi, short, sub)[0]:
         lo = hi
     else:
         for _ in range(steps):
             mid = math.sqrt(lo * hi)
-            if counter_point(corner, temp, mid, short)[0]:
+            if counter_point(corner, temp, mid, short, sub)[0]:
                 lo = mid
             else:
                 hi = mid
     f = lo
     for _ in range(5):
-        ok, counts = counter_point(corner, temp, f)
+        ok, counts = counter_point(corner, temp, f, sub=sub)
         if ok:
             return f, counts
         f *= 0.9
@@ -158,6 +208,9 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("bench", choices=("function", "counter"))
     ap.add_argument("--corners", help="corner:temp,... (default: tt/ss/ff x -40/27/125)")
+    ap.add_argument("--extracted", action="store_true",
+                    help="counter from the Magic extraction of the dfrn_1 layout, at the ring's fastest clock")
+    ap.add_argument("--no-fmax", action="store_true", help="counter: skip the fastest-clock search")
     args = ap.parse_args(argv)
     points = parse_points(args.corners)
     if args.bench == "function":
@@ -166,13 +219,26 @@ def main(argv: list[str] | None = None) -> int:
             print(json.dumps(asdict(r)))
         return 0 if all(r.ok for r in results) else 1
     from concurrent.futures import ThreadPoolExecutor
+    sub = extracted() if args.extracted else None
+    ok = True
+    if sub is not None:
+        f_ring = ring_fmax()
+        with ThreadPoolExecutor() as ex:
+            at_ring = list(ex.map(lambda ct: counter_point(ct[0], ct[1], f_ring, sub=sub), points))
+        for (c, t), (good, counts) in zip(points, at_ring):
+            ok &= good
+            print(json.dumps({"corner": c, "temp": t, "netlist": "extracted", "clock_MHz": f_ring / 1e6,
+                              "ok": good, "counts_read": counts, "counts_wanted": wanted((130, 130))}),
+                  flush=True)
+    if args.no_fmax:
+        return 0 if ok else 1
     with ThreadPoolExecutor() as ex:
-        fmax = list(ex.map(lambda ct: fastest_clock(*ct), points))
+        fmax = list(ex.map(lambda ct: fastest_clock(*ct, sub=sub), points))
     for (c, t), (f, counts) in zip(points, fmax):
-        print(json.dumps({"corner": c, "temp": t, "fmax_GHz": round(f / 1e9, 3),
-                          "counts_read": counts, "counts_wanted": [130, 4]}))
-    return 0 if all(f == f for f, _ in fmax) else 1
-
+        print(json.dumps({"corner": c, "temp": t, "netlist": "extracted" if sub else "cdl",
+                          "fmax_GHz": round(f / 1e9, 3),
+                          "counts_read": counts, "counts_wanted": wanted((130, 130))}))
+    return 0 if ok and all(f == f for f, _ in fmax) else 1
 
 if __name__ == "__main__":
     raise SystemExit(main())
