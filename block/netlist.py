@@ -72,12 +72,25 @@ def library(available: set[str] | None = None) -> dict[str, LibCell]:
     return out
 
 
-def pick(lib: dict[str, LibCell], cell_type: str, domain: str | None = None) -> LibCell:
-    """The first library variant of a type (in the module's VARIANTS order) in a domain."""
+def pick(lib: dict[str, LibCell], cell_type: str, domain: str | None = None,
+         flavour: str | None = None) -> LibCell:
+    """The first library variant of a type (in the module's VARIANTS order) in a domain
+    (and device flavour, lv/hv, if given)."""
     for c in lib.values():
-        if c.cell_type == cell_type and (domain is None or c.domain == domain):
+        if c.cell_type == cell_type and (domain is None or c.domain == domain) \
+                and (flavour is None or c.flavour == flavour):
             return c
-    raise LookupError(f"no library variant of {cell_type!r}" + (f" in domain {domain}" if domain else ""))
+    raise LookupError(f"no library variant of {cell_type!r}" + (f" in domain {domain}" if domain else "")
+                      + (f" ({flavour})" if flavour else ""))
+
+
+def _ring_flavour() -> str | None:
+    """Device flavour of the ring in the header design (sensor/design.json), if recorded."""
+    p = REPO / "sensor" / "design.json"
+    try:
+        return json.loads(p.read_text())["ring"]["flavour"]
+    except (OSError, KeyError, ValueError):
+        return None
 
 
 @dataclass
@@ -137,8 +150,11 @@ def sensor(lib: dict[str, LibCell]) -> Block:
     b = Block("lhc_sensor")
     b.inputs = ["EN", "RESET_B", "REFCLK"]
     b.outputs = [f"RCNT[{i}]" for i in range(COUNTER_BITS)] + [f"FCNT[{i}]" for i in range(COUNTER_BITS)]
-    start = pick(lib, "nand2en", "VDDL")
-    inv = pick(lib, "inv", "VDDL")
+    # the ring the header was designed for (sensor/design.json: hv devices, L = 0.45 um);
+    # an lv ring would draw far more leakage and move VDDL off the designed band
+    flavour = _ring_flavour()
+    start = pick(lib, "nand2en", "VDDL", flavour)
+    inv = pick(lib, "inv", "VDDL", flavour)
     en = _enable_pin(start)
     a = _single(start, "input", avoid=(en,))
     nodes = [f"ring{i}" for i in range(RING_STAGES)]
@@ -356,8 +372,12 @@ def floorplan(b: Block, macros: dict[str, tuple[float, float, str]]) -> dict[str
                 key=lambda n: by_name[n].cell.row_cell)  # the header first
     lv = [n for n in body if by_name[n].cell.flavour == "lv"]
     gap_sites = FLAVOUR_GAP if (lv or right_exit) and (hv or left_exit) else 0
+    # a row cell right of the header would sit in cut_rows' halo around it: the same gap
+    after_block = next((n for k, n in enumerate(hv[:-1]) if not by_name[n].cell.row_cell
+                        and by_name[hv[k + 1]].cell.row_cell), None)
+    block_gap = FLAVOUR_GAP if after_block else 0
     extra_rows = max((int(round(macros[by_name[n].cell.name][1] / ROW)) - 1 for n in b.vddl_row), default=0)
-    row_w = sum(width(n) for n in b.vddl_row) + gap_sites
+    row_w = sum(width(n) for n in b.vddl_row) + gap_sites + block_gap
     # VDD cells: their area sets the rows; the top row right of an lv converter holds some too
     vdd_area = sum(macros[i.cell.name][0] * ROW for i in b.insts if i.name not in b.vddl_row)
     best: tuple[float, int, int] | None = None
@@ -399,6 +419,9 @@ def floorplan(b: Block, macros: dict[str, tuple[float, float, str]]) -> dict[str
         orient = "MY" if n in left_exit else "R0"
         row.append((n, master, round(x, 3), y, orient))
         x += width(n) * SITE
+        if n == after_block:
+            bridges.append((round(x, 3), round(x + block_gap * SITE, 3)))
+            x += block_gap * SITE
     # a VDDL block pin comes down from the top die edge on Metal2 onto the line of a VDDL
     # fill (nothing else on Metal2 there)
     pin_x = None
