@@ -64,6 +64,22 @@ def _at(xs: list[float], temps: list[float], t: float) -> float:
     return xs[temps.index(t)] if t in temps else xs[len(xs) // 2]
 
 
+def vddl_at_corners(ev: dict, band_all: list[float]) -> dict[str, float]:
+    """The header's VDDL at each library corner (process, VDD, temperature of
+    template.CORNERS), for the characterisation. A corner the sweep did not solve (a cold
+    ss/ff point that timed out) takes the low end of the whole band: the slowest VDDL the
+    cells are stated to work at; the Liberty says so through ``vddl_source``."""
+    from cellkit import template
+    out = {}
+    for name, process, vdd, temp in template.CORNERS:
+        op = ev["ops"].get(f"{process}/{vdd:g}")
+        v = math.nan
+        if op is not None and temp in ev["temps"]:
+            v = op["vddl"][ev["temps"].index(temp)]
+        out[name] = round(v, 3) if 0 < v < math.inf else band_all[0]
+    return out
+
+
 def bands(ev: dict, corners: list[str]) -> dict[str, list[float]]:
     """Per-corner band (all temperatures and VDDs, margin added) and the union 'all'."""
     out = {}
@@ -115,30 +131,37 @@ def load_table(h: Header, corners: list[str], temps: list[float]) -> dict[str, l
     return out
 
 
-def conv_check(band: list[float], corners: list[str], temps: list[float]) -> list[dict]:
-    """Converter with an ideal VDDL-level square input at the band ends: swing and power."""
+def conv_check(band: list[float], corners: list[str], temps: list[float], ev: dict) -> list[dict]:
+    """Converter driven by a VDDL-level square wave at the ring's own frequency at that corner
+    and temperature (header-fed operating point, VDD 1.2 V), at both ends of the whole band:
+    output swing over periods 3-4 and power drawn from VDD (and VDDL) over periods 2-4."""
     from cellkit import spice
     conv = bench.cdl_text("lhc_lsconv")
     decks, keys = [], []
     for c in corners:
         for t in temps:
+            f = ev["ops"][f"{c}/1.2"]["f"][ev["temps"].index(t)]
+            if math.isnan(f):
+                continue
+            per = 1.0 / f
+            tr = per / 20
             for v in band:
-                per = 1.0 if t < 0 else (1e-2 if t < 50 else 1e-4)  # slower than the ring there
                 d = bench._head(c, t) + conv + (
                     f"Vddl VDDL 0 {v}\nVdd VDD 0 1.2\n"
-                    f"Va A 0 pulse(0 {v} {per / 4} {per / 100} {per / 100} {per / 2} {per})\n"
+                    f"Va A 0 pulse(0 {v} {per / 4} {tr} {tr} {per / 2 - tr} {per})\n"
                     "X1 A Y VDDL VDD 0 lhc_lsconv\nC1 Y 0 5f\n"
-                    f".tran {per / 2000} {2 * per}\n"
-                    f".meas tran yhi min v(y) from={per * 1.6} to={per * 1.74}\n"
-                    f".meas tran ylo max v(y) from={per * 1.1} to={per * 1.24}\n"
-                    f".meas tran pconv avg i(Vdd) from={per} to={2 * per}\n.end\n")
+                    f".tran {per / 400} {4 * per}\n"
+                    f".meas tran yhi max v(y) from={per * 3} to={per * 4}\n"
+                    f".meas tran ylo min v(y) from={per * 3} to={per * 4}\n"
+                    f".meas tran pconv avg i(Vdd) from={2 * per} to={4 * per}\n"
+                    f".meas tran pl avg i(Vddl) from={2 * per} to={4 * per}\n.end\n")
                 decks.append((d, f"conv_{c}_{t:g}_{v:g}"))
-                keys.append((c, t, v))
+                keys.append((c, t, v, f))
     out = []
-    for (c, t, v), r in zip(keys, spice.run_many(decks)):
+    for (c, t, v, f), r in zip(keys, spice.run_many(decks, workers=sweep.WORKERS)):
         hi, lo = r.get("yhi", math.nan), r.get("ylo", math.nan)
-        out.append({"corner": c, "temp": t, "vddl": v, "y_high": hi, "y_low": lo,
-                    "p_nw": -r.get("pconv", math.nan) * 1.2 * 1e9,
+        out.append({"corner": c, "temp": t, "vddl": v, "f": f, "y_high": hi, "y_low": lo,
+                    "p_nw": (-r.get("pconv", math.nan) * 1.2 - r.get("pl", math.nan) * v) * 1e9,
                     "ok": hi > 0.9 * 1.2 and lo < 0.1 * 1.2})
     return out
 
@@ -160,7 +183,7 @@ def verify(ev: dict, corner: str, temps: list[float]) -> list[dict]:
         r = bench.osc_point(hs, rs, corner, t, 1.2, f"verify_{corner}_{t:g}_{int(wc)}", f,
                             conv_sub=cs if wc else "", vpre=v)
         return {"temp": t, "conv": wc, "f_eq": f, "vddl_eq": v, **r.as_dict()}
-    with ThreadPoolExecutor() as ex:
+    with ThreadPoolExecutor(sweep.WORKERS) as ex:
         return list(ex.map(run, jobs))
 
 
@@ -186,7 +209,7 @@ def main() -> None:
     bd = bands(ev, corners)
     faults = fault_matrix(CHOSEN, ring, bd["tt"], "tt", temps)
     loads = load_table(CHOSEN, corners, [-40.0, 0.0, 27.0, 85.0, 125.0])
-    conv = conv_check(bd["all"], corners, [-40.0, 27.0, 125.0])
+    conv = conv_check(bd["all"], corners, [-40.0, 27.0, 125.0], ev)
     ver = verify(ev, "tt", [-40.0, 27.0, 125.0])
     L: list[str] = []
     w = L.append
@@ -277,11 +300,14 @@ def main() -> None:
         w(f"| {r['temp']:g} | {'yes' if r['conv'] else 'no'} | {_fmt(r['f_eq'])} | {_fmt(r['freq'])} | "
           f"{_fmt(r['vddl_eq'])} | {_fmt(r['vddl'])} ({_fmt(r['vddl_min'])}-{_fmt(r['vddl_max'])}) | "
           f"{_fmt(r['p_hdr'])} | {_fmt(r['p_conv'])} | {r['conv_ok'] if r['conv'] else '-'} |")
-    w("\n## Converter at the band ends (ideal square input at VDDL level, 5 fF load)\n")
-    w("| corner | temp | VDDL | Y high | Y low | P (nW) | ok |")
-    w("|---|---|---|---|---|---|---|")
+    w("\n## Converter at the band ends (VDDL-level square input at the ring's frequency there, "
+      "5 fF load)\n")
+    w("Power = VDD and VDDL supplies, averaged over two periods (mostly crowbar current in the "
+      "output inverter while the leakage-limited pull-up raises Z slowly).\n")
+    w("| corner | temp | f (Hz) | VDDL | Y high | Y low | P (nW) | ok |")
+    w("|---|---|---|---|---|---|---|---|")
     for r in conv:
-        w(f"| {r['corner']} | {r['temp']:g} | {r['vddl']:.3f} | {_fmt(r['y_high'])} | "
+        w(f"| {r['corner']} | {r['temp']:g} | {_fmt(r['f'])} | {r['vddl']:.3f} | {_fmt(r['y_high'])} | "
           f"{_fmt(r['y_low'])} | {_fmt(r['p_nw'])} | {r['ok']} |")
     text = "\n".join(L) + "\n"
     # design.json and the report carry the mode; a full run replaces a quick one
@@ -300,7 +326,8 @@ def main() -> None:
                        "total_w_um_per_device": h.ng * h.w},
             "ring": {"flavour": ring_p.flavour, "nmos_w_um": ring_p.wn, "pmos_w_um": ring_p.wp,
                      "l_um": ring_p.l, "nand2_nmos_w_um": 2 * ring_p.wn, "node_cap_f": ring_p.cnode},
-            "vddl_band_v": bd, "f_cold_ss_hz": ev["f_cold_ss"],
+            "vddl_band_v": bd, "vddl_at_corner_v": vddl_at_corners(ev, bd["all"]),
+            "f_cold_ss_hz": ev["f_cold_ss"],
             "fits": ev["fits"]}, indent=1) + "\n")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
