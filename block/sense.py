@@ -1,0 +1,410 @@
+"""Sensing after extraction: the routed, merged sensor block extracted by Magic and simulated
+in ngspice over temperature and corner; ring frequency, counter check, fit T = b/(ln f - a).
+
+    python -m block.sense                 # full sweep -> build/block/sense/results.json
+    python -m block.sense --quick         # tt at -40, 27, 125 C
+    python -m block.sense --plot          # results.json -> build/block/sense/fit.png
+
+What one point simulates (the extracted netlist, flat, every device and every Magic
+capacitance, `ext2spice cthresh 0`):
+* VDD = 1.2 V at every corner (only the MOS corner changes), VSS = 0.
+* The operating point is solved with EN = 0 (ring static, NAND output high), RESET_B = 0
+  (counters cleared) and the header node VDDL held at a start value (`.ic`): the header's
+  equilibrium VDDL from reports/header.md (schematic study), so the microsecond-to-second
+  charging of VDDL through the leakage header is skipped. After the OP, VDDL is free: the
+  simulation reports its mean over the first and the last measured period (the drift shows
+  how far the start value was from the block's own equilibrium).
+* RESET_B rises at 2 ns, EN at 3 ns (the ring starts). REFCLK gets 5 falling edges between
+  10 and 60 ns (the reference counter must read 5), then stays high.
+* The transient runs for a number of expected ring periods (more at warm points) taken from
+  the design's tt fit, scaled per corner; if fewer than 2 full periods appear it is rerun
+  4x longer.
+* Frequency: mean over the full periods of the ring node driving the converter (rising
+  crossings of half the local VDDL), the first period after EN left out.
+* Counter: at every falling edge of the converter output (ringclk), RCNT decoded 0.5 period
+  later must equal the number of falling edges so far (mod 256).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+from typing import Any
+
+REPO = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(REPO))
+os.environ["PDK"] = "ihp-sg13g2"
+
+from cellkit import spice  # noqa: E402
+
+BUILD = REPO / "build" / "block"
+OUT = BUILD / "sense"
+MAGICRC = spice.pdk_dir() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+TOP = "lhc_sensor"
+VDD = 1.2
+K0 = 273.15
+BITS = 8
+TEMPS_TT = (-40, -20, 0, 27, 50, 75, 100, 125)
+TEMPS_CORNER = (-40, 27, 125)
+REF_EDGES = 5
+T_EN = 3e-9
+
+
+# ---------------------------------------------------------------- extraction
+
+def extract(gds: Path, out: Path) -> Path:
+    """Magic: flatten the merged block, extract it with every coupling and area capacitance
+    (`ext2spice cthresh 0`), flat SPICE out. Flattening first: the hierarchical extraction of
+    the routed block (thousands of overlapping fill/via instances) took 5 min, flat < 1 min."""
+    out.mkdir(parents=True, exist_ok=True)
+    spc = out / f"{TOP}_pex.spice"
+    tcl = out / "extract.tcl"
+    tcl.write_text(f"gds read {gds}\nload {TOP}\nflatten {TOP}_flat\nload {TOP}_flat\n"
+                   "extract all\next2spice cthresh 0\n"
+                   f"ext2spice -o {spc.name}\nquit -noprompt\n")
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(spice.pdk_dir().parent))
+    with (out / "magic.log").open("w") as fh:
+        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(tcl)],
+                       cwd=out, env=env, stdout=fh, stderr=subprocess.STDOUT, check=True, timeout=1800)
+    if not spc.exists():
+        raise RuntimeError(f"Magic wrote no netlist; see {out / 'magic.log'}")
+    return spc
+
+
+def _net(names: set[str], pattern: str, what: str) -> str:
+    hits = sorted(n for n in names if re.fullmatch(pattern, n))
+    if len(hits) != 1:
+        raise LookupError(f"{len(hits)} nets for {what} ({pattern}) in the extracted netlist: {hits[:5]}")
+    return hits[0]
+
+
+def prepare(spc: Path) -> tuple[Path, dict[str, Any]]:
+    """The extracted netlist made ngspice-friendly: probed nets renamed to plain names (VDDL,
+    RINGA = the ring node into the converter, RINGCLK = converter output), bus brackets to
+    underscores, Magic's '**FLOATING' remarks dropped. Returns the file and device/cap counts."""
+    text = spc.read_text()
+    tokens = set()
+    for ln in text.splitlines():
+        if ln[:1] in ("X", "C", "R"):
+            tokens.update(t for t in ln.split()[1:] if "=" not in t)
+    probes = {
+        # Magic names an unlabelled net after one subcell pin on it (instance.pin, flat)
+        _net(tokens, r"(?:\S+[./])?VDDL", "VDDL"): "VDDL",
+        # the last ring node: the start stage's ring input (and the converter's input)
+        _net(tokens, r"\S*nand2en\S*[./]A", "ring node into the converter"): "RINGA",
+        # the converted ring: the only flop clock that is not a block pin (REFCLK, RCNT[i])
+        _net(tokens, r"\S*dfrn\S*[./]CLK", "converter output"): "RINGCLK",
+    }
+    out_lines = []
+    n_dev = n_cap = 0
+    for ln in text.splitlines():
+        ln = ln.replace("**FLOATING", "")
+        if ln[:1] in ("X", "C", "R"):
+            parts = ln.split()
+            parts = [probes.get(p, p) for p in parts]
+            parts = [re.sub(r"\[(\d+)\]", r"_\1", p) if "=" not in p else p for p in parts]
+            ln = " ".join(parts)
+            n_dev += ln[0] == "X"
+            n_cap += ln[0] == "C"
+        out_lines.append(ln)
+    out_lines, n_merged = merge_parallel(out_lines)
+    p = spc.with_name(f"{TOP}_sim.spice")
+    p.write_text("\n".join(out_lines) + "\n")
+    return p, {"devices": n_dev, "capacitors": n_cap, "probes": probes, "device_lines_after_merge": n_merged}
+
+
+def merge_parallel(lines: list[str]) -> tuple[list[str], int]:
+    """Identical devices in parallel (same model, W, L, and the same gate, bulk and pair of
+    source/drain nets) become one instance with m = their count and the mean of their
+    S/D areas and perimeters: the same circuit (the 1000 header fingers become 4 instances),
+    simulated about 3x faster."""
+    groups: dict[tuple, list[dict[str, float]]] = {}
+    order: list[tuple] = []
+    rest: list[str] = []
+    units = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+    def num(v: str) -> float:
+        return float(v[:-1]) * units[v[-1]] if v[-1] in units else float(v)
+    for ln in lines:
+        parts = ln.split()
+        if not ln.startswith("X") or len(parts) < 6:
+            rest.append(ln)
+            continue
+        d, g, s_, b, model = parts[1:6]
+        kv = dict(t.split("=", 1) for t in parts[6:])
+        if set(kv) - {"ad", "pd", "as", "ps", "w", "l"}:
+            rest.append(ln)
+            continue
+        key = (min(d, s_), max(d, s_), g, b, model, kv["w"], kv["l"])
+        if key not in groups:
+            groups[key] = []
+            order.append(key)
+        flip = d != key[0]
+        a_d, p_d = num(kv.get("ad", "0")), num(kv.get("pd", "0"))
+        a_s, p_s = num(kv.get("as", "0")), num(kv.get("ps", "0"))
+        if flip:
+            a_d, p_d, a_s, p_s = a_s, p_s, a_d, p_d
+        groups[key].append({"ad": a_d, "pd": p_d, "as": a_s, "ps": p_s})
+    merged = []
+    for k, key in enumerate(order):
+        devs = groups[key]
+        n = len(devs)
+        mean = {q: sum(dv[q] for dv in devs) / n for q in ("ad", "pd", "as", "ps")}
+        merged.append(f"XM{k} {key[0]} {key[2]} {key[1]} {key[3]} {key[4]} w={key[5]} l={key[6]} "
+                      f"ad={mean['ad']:.4g} pd={mean['pd']:.4g} as={mean['as']:.4g} ps={mean['ps']:.4g} m={n}")
+    return rest + merged, len(merged)
+
+
+# ---------------------------------------------------------------- expectations
+
+def _header_table() -> dict[str, dict[int, float]]:
+    """Equilibrium VDDL per corner and temperature from reports/header.md (schematic study)."""
+    text = (REPO / "reports" / "header.md").read_text()
+    head = re.search(r"^\| corner \|(.*)$", text, re.M)
+    temps = [int(t.strip().split()[0]) for t in head.group(1).split("|") if t.strip()]
+    out: dict[str, dict[int, float]] = {}
+    for m in re.finditer(r"^\| (tt|ss|ff) VDDL \(V\) \|(.*)$", text, re.M):
+        vals = [v.strip() for v in m.group(2).split("|") if v.strip()]
+        out[m.group(1)] = {t: float(v) for t, v in zip(temps, vals)
+                           if v not in ("-", "0") and float(v) > 0}
+    return out
+
+
+def vddl_start(corner: str, temp: float) -> float:
+    tab = _header_table()
+    row = tab.get(corner) or {}
+    if len(row) < 2:
+        row = tab["tt"]
+    ts = sorted(row)
+    if temp <= ts[0]:
+        t0, t1 = ts[0], ts[1]
+    elif temp >= ts[-1]:
+        t0, t1 = ts[-2], ts[-1]
+    else:
+        t0 = max(t for t in ts if t <= temp)
+        t1 = min(t for t in ts if t > temp) if temp not in ts else t0
+    if t0 == t1:
+        return row[t0]
+    return row[t0] + (row[t1] - row[t0]) * (temp - t0) / (t1 - t0)
+
+
+def f_guess(corner: str, temp: float) -> float:
+    d = json.loads((REPO / "sensor" / "design.json").read_text())["fits"]["tt"]
+    f = math.exp(d["a"] + d["b"] / (temp + K0))
+    return f * {"tt": 1.0, "ss": 0.25, "ff": 3.0}.get(corner, 1.0)
+
+
+def periods_wanted(f: float) -> int:
+    """Counter edges to check: many where the ring is fast, a few where it is slow."""
+    return 40 if f >= 1e5 else 12 if f >= 1e3 else 3
+
+
+# ---------------------------------------------------------------- one point
+
+def deck(netlist: Path, corner: str, temp: float, tstop: float, data: str) -> str:
+    v0 = vddl_start(corner, temp)
+    ref = ["0 1.2"]
+    for k in range(REF_EDGES):
+        t = 10e-9 + k * 10e-9
+        ref += [f"{t:.4g} 1.2", f"{t + 0.1e-9:.4g} 0", f"{t + 5e-9:.4g} 0", f"{t + 5.1e-9:.4g} 1.2"]
+    cnt = " ".join(f"v(RCNT_{i})" for i in range(BITS)) + " " + " ".join(f"v(FCNT_{i})" for i in range(BITS))
+    tstep = tstop / 4000
+    return (f"* {TOP} extracted, {corner} {temp} C\n" + spice.corner_includes(corner)
+            + f".include '{Path(netlist).resolve()}'\n.temp {temp}\n.options gmin=1e-18 method=gear\n"
+            f"Vdd VDD 0 {VDD}\nVss VSS 0 0\n"
+            f"Ven EN 0 PWL(0 0 {T_EN:.3g} 0 {T_EN + 0.1e-9:.4g} {VDD})\n"
+            f"Vrst RESET_B 0 PWL(0 0 2n 0 2.1n {VDD})\n"
+            f"Vref REFCLK 0 PWL({' '.join(ref)})\n"
+            f".ic v(VDDL)={v0:.4f}\n"
+            ".control\nset wr_singlescale\nset wr_vecnames\n"
+            f"tran {tstep:.4g} {tstop:.4g}\n"
+            f"wrdata {data} v(VDDL) v(RINGA) v(RINGCLK) i(Vdd) {cnt}\n"
+            "echo done_ok = 1\n.endc\n.end\n")
+
+
+def _crossings(t: list[float], y: list[float], level: list[float] | float, rising: bool) -> list[float]:
+    out = []
+    for k in range(1, len(t)):
+        lv0 = level[k - 1] if isinstance(level, list) else level
+        lv1 = level[k] if isinstance(level, list) else level
+        a, b = y[k - 1] - lv0, y[k] - lv1
+        if (a < 0 <= b) if rising else (a > 0 >= b):
+            out.append(t[k - 1] + (t[k] - t[k - 1]) * a / (a - b))
+    return out
+
+
+def _word(cols: dict[str, list[float]], bus: str, k: int) -> int:
+    return sum(1 << i for i in range(BITS) if cols[f"v({bus}_{i})"][k] > VDD / 2)
+
+
+def _index_at(t: list[float], x: float) -> int:
+    lo, hi = 0, len(t) - 1
+    while lo < hi:
+        mid = (lo + hi) // 2
+        if t[mid] < x:
+            lo = mid + 1
+        else:
+            hi = mid
+    return lo
+
+
+def analyse(path: Path) -> dict[str, Any]:
+    names = ["v(VDDL)", "v(RINGA)", "v(RINGCLK)", "i(Vdd)"] + [f"v(RCNT_{i})" for i in range(BITS)] \
+        + [f"v(FCNT_{i})" for i in range(BITS)]
+    cols = spice.read_wrdata(path, names)
+    t = cols["time"]
+    half = [v / 2 for v in cols["v(VDDL)"]]
+    rises = [x for x in _crossings(t, cols["v(RINGA)"], half, True) if x > T_EN]
+    res: dict[str, Any] = {"t_end": t[-1], "ring_rises": len(rises)}
+    # the reference counter
+    k_ref = _index_at(t, 100e-9)
+    res["fcnt"] = _word(cols, "FCNT", k_ref)
+    res["fcnt_end"] = _word(cols, "FCNT", len(t) - 1)
+    # the ring counter, at every falling edge of the converted ring
+    falls = [x for x in _crossings(t, cols["v(RINGCLK)"], VDD / 2, False) if x > T_EN]
+    res["ringclk_falls"] = len(falls)
+    periods = [b - a for a, b in zip(rises[1:], rises[2:])]  # the first period after EN left out
+    if len(rises) >= 3:
+        res["f_hz"] = (len(rises) - 2) / (rises[-1] - rises[1])
+        res["period_spread"] = (max(periods) - min(periods)) / (sum(periods) / len(periods))
+        k0, k1 = _index_at(t, rises[1]), _index_at(t, rises[2])
+        k2, k3 = _index_at(t, rises[-2]), _index_at(t, rises[-1])
+
+        def mean(v: list[float], i: int, j: int) -> float:
+            num = sum((v[k] + v[k + 1]) / 2 * (t[k + 1] - t[k]) for k in range(i, j))
+            return num / (t[j] - t[i])
+        res["vddl_first"] = mean(cols["v(VDDL)"], k0, k1)
+        res["vddl_last"] = mean(cols["v(VDDL)"], k2, k3)
+        res["p_w"] = -VDD * mean(cols["i(Vdd)"], k0, k3)
+    else:
+        res["f_hz"] = math.nan
+    res["vddl_end"] = cols["v(VDDL)"][-1]
+    res["ringa_end"] = cols["v(RINGA)"][-1]
+    seen, bad = [], []
+    per = (1 / res["f_hz"]) if res["f_hz"] == res["f_hz"] else 1e-6
+    for n, x in enumerate(falls, 1):
+        tx = min(x + 0.25 * per, t[-1])
+        if tx < x + 1e-9:  # too close to the end to have settled
+            continue
+        got = _word(cols, "RCNT", _index_at(t, tx))
+        seen.append(got)
+        if got != n % (1 << BITS):
+            bad.append((n, got))
+    res["rcnt_seen"] = seen
+    res["rcnt_errors"] = bad
+    res["rcnt_end"] = _word(cols, "RCNT", len(t) - 1)
+    return res
+
+
+def run_point(netlist: Path, corner: str, temp: float, periods: int | None = None) -> dict[str, Any]:
+    name = f"sense_{corner}_{temp:+d}".replace("+", "p").replace("-", "m")
+    f0 = f_guess(corner, temp)
+    n = periods or periods_wanted(f0)
+    tstop = (n + 2.5) / f0
+    t0 = time.time()
+    for attempt in range(3):
+        d = spice.run_dir(name)
+        err = None
+        try:
+            spice.run_deck(deck(netlist, corner, temp, tstop, "wave.txt"), name, timeout=3000)
+        except spice.SpiceError as e:  # recorded with the point, never dropped
+            err = str(e).splitlines()[-3:]
+        res = analyse(d / "wave.txt") if (d / "wave.txt").exists() else {"f_hz": math.nan, "ring_rises": 0}
+        res["spice_error"] = err
+        if res["ring_rises"] >= 4 or err or attempt == 2:
+            break
+        tstop *= 4
+    res.update({"corner": corner, "temp_c": temp, "vdd": VDD, "vddl_start": vddl_start(corner, temp),
+                "tstop_s": tstop, "sim_s": round(time.time() - t0, 1)})
+    return res
+
+
+# ---------------------------------------------------------------- fit, sweep
+
+def fit(points: list[dict[str, Any]]) -> dict[str, Any]:
+    """ln f = a + b / T (least squares over 1/T), i.e. T = b / (ln f - a); residual in K."""
+    xs = [1 / (p["temp_c"] + K0) for p in points]
+    ys = [math.log(p["f_hz"]) for p in points]
+    n = len(xs)
+    mx, my = sum(xs) / n, sum(ys) / n
+    b = sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sum((x - mx) ** 2 for x in xs)
+    a = my - b * mx
+    resid = [b / (y - a) - (p["temp_c"] + K0) for y, p in zip(ys, points)]
+    return {"a": a, "b": b, "resid_k": resid, "max_abs_resid_k": max(abs(r) for r in resid)}
+
+
+def sweep(points: list[tuple[str, int]], gds: Path | None = None, workers: int = 4) -> dict[str, Any]:
+    OUT.mkdir(parents=True, exist_ok=True)
+    gds = gds or BUILD / "sensor" / "sensor.gds"
+    t0 = time.time()
+    spc = extract(gds, OUT / "pex")
+    t_ext = time.time() - t0
+    net, info = prepare(spc)
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        res = list(ex.map(lambda cp: run_point(net, *cp), points))
+    out: dict[str, Any] = {"gds": str(gds), "extract_s": round(t_ext, 1), "netlist": info,
+                           "points": res, "fits": {}}
+    for corner in sorted({p["corner"] for p in res}):
+        pts = sorted((p for p in res if p["corner"] == corner and p["f_hz"] == p["f_hz"]),
+                     key=lambda p: p["temp_c"])
+        if len(pts) >= 2:
+            out["fits"][corner] = fit(pts)
+    out["total_s"] = round(time.time() - t0, 1)
+    return out
+
+
+def plot(results: Path, png: Path) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    r = json.loads(results.read_text())
+    fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(10, 4))
+    for corner, mk in (("tt", "o"), ("ss", "v"), ("ff", "^")):
+        pts = sorted((p for p in r["points"] if p["corner"] == corner and p["f_hz"] == p["f_hz"]),
+                     key=lambda p: p["temp_c"])
+        if not pts:
+            continue
+        ax1.semilogy([p["temp_c"] for p in pts], [p["f_hz"] for p in pts], mk + "-", label=corner)
+        if corner in r["fits"]:
+            fi = r["fits"][corner]
+            ax2.plot([p["temp_c"] for p in pts], fi["resid_k"], mk + "-",
+                     label=f"{corner}: a={fi['a']:.2f}, b={fi['b']:.0f} K")
+    ax1.set_xlabel("T (C)"); ax1.set_ylabel("ring frequency (Hz)"); ax1.grid(True, which="both", alpha=.3)
+    ax1.legend(); ax1.set_title("extracted lhc_sensor, VDD 1.2 V")
+    ax2.set_xlabel("T (C)"); ax2.set_ylabel("fit residual (K)"); ax2.grid(True, alpha=.3)
+    ax2.legend(fontsize=8); ax2.set_title("T = b / (ln f - a)")
+    fig.tight_layout()
+    fig.savefig(png, dpi=80)
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--quick", action="store_true", help="tt at -40, 27, 125 C only")
+    ap.add_argument("--plot", action="store_true", help="plot build/block/sense/results.json")
+    ap.add_argument("--workers", type=int, default=4)
+    args = ap.parse_args(argv)
+    if args.plot:
+        plot(OUT / "results.json", OUT / "fit.png")
+        print(OUT / "fit.png")
+        return 0
+    pts = [("tt", t) for t in (TEMPS_CORNER if args.quick else TEMPS_TT)]
+    if not args.quick:
+        pts += [(c, t) for c in ("ss", "ff") for t in TEMPS_CORNER]
+    r = sweep(pts, workers=args.workers)
+    (OUT / ("quick.json" if args.quick else "results.json")).write_text(json.dumps(r, indent=1) + "\n")
+    for p in r["points"]:
+        print(f"{p['corner']} {p['temp_c']:+4d} C  f={p['f_hz']:.4g} Hz  rises={p['ring_rises']} "
+              f"rcnt_end={p['rcnt_end']} errors={p['rcnt_errors'][:3]} fcnt={p['fcnt']} sim={p['sim_s']} s")
+    print(json.dumps(r["fits"], indent=1))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
