@@ -6,8 +6,9 @@
 * VDDL on its gate) and a cross-coupled lv PMOS that cuts that path once the side is low,
 * so no static current flows in either state.
 * Template: {braces} are filled from the cell's parameters (defaults = the study's sizes:
-* w_in 0.3, w_pd 0.8, w_lim 1.0 x 4 fingers, w_cc 0.5). The layout draws MO2 as {nf_o2}
-* fingers; total widths are the study's.
+* w_in 0.3, w_pd 0.8, w_lim 1.17 x 8 fingers, w_cc 0.33: the widest limiter and the
+* narrowest cross-coupled PMOS, so that the leakage pull-up follows the ring at 125 C).
+* The layout draws MO2 as {nf_o2} fingers; total widths are the study's.
 .SUBCKT {name} A Y VDDL VDD VSS
 * complement of A in the VDDL domain: lv devices so that AB gets close to 0 V (an hv
 * inverter left ~40 mV, which multiplies XN2's off-leakage and failed at ss -40 C), each
@@ -24,8 +25,8 @@ MN1B N1 A VSS VSS {nmos} w={w_pd}u l={l}u ng=1
 MN2A Z AB N2 VSS {nmos} w={w_pd}u l={l}u ng=1
 MN2B N2 AB VSS VSS {nmos} w={w_pd}u l={l}u ng=1
 * split pull-ups: leakage limiter (gate = source = VDD) in series with the cross-coupled PMOS
-* limiter 4 um: between the stacked NMOS off-leakage (0.8 um, stacked) and their on
-* current at 0.2 V (~0.8x of 1 um x 30..300) at every corner and temperature
+* limiter 9.4 um (was 4 um): between the stacked NMOS off-leakage (0.8 um, stacked) and
+* their on current at 0.2 V, and fast enough to follow the ring at 125 C (ss 0.8 MHz)
 ML1 P1 VDD VDD VDD {pmos} w={w_lim_total}u l={l}u ng={nf_lim}
 MC1 X Z P1 VDD {pmos} w={w_cc}u l={l}u ng=1
 ML2 P2 VDD VDD VDD {pmos} w={w_lim_total}u l={l}u ng={nf_lim}

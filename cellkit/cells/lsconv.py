@@ -25,7 +25,7 @@ the Metal1 rails run through the gaps.
 Cross-part nets run on horizontal Metal2 lines one track apart: A, AB, Z (from the middle to
 the core) and ZB (inside the middle); X and P1/P2 stay inside the core.
 
-Parameters (um unless said); the defaults are the study's sizes:
+Parameters (um unless said); the defaults are the study's sizes (reports/header.md):
     w_in     finger width of each input-inverter device (N and P), VDDL frame range
     w_pd     finger width of each stacked pull-down NMOS
     w_lim    finger width of the limiters, ``nf_lim`` fingers each (even: sources at both ends)
@@ -59,9 +59,12 @@ OUT2_NF = 2
 class LsconvParams:
     w_in: float = 0.3
     w_pd: float = 0.8
-    w_lim: float = 1.0
-    nf_lim: int = 4
-    w_cc: float = 0.5
+    # limiter at its widest (8 x 1.17 um) and the cross-coupled PMOS at its narrowest: with
+    # the study's 4 x 1.0 / 0.5 um the leakage pull-up could not follow the ring at 125 C
+    # (tt 2.2 MHz, ss 0.8 MHz, ff 6.5 MHz); narrow XC devices keep X/Z's capacitance low
+    w_lim: float = 1.17
+    nf_lim: int = 8
+    w_cc: float = 0.33
     ring_w: float = template.RING_WIDTH_DEFAULT
 
 
