@@ -303,13 +303,14 @@ def analyse(path: Path) -> dict[str, Any]:
     return res
 
 
-def run_point(netlist: Path, corner: str, temp: float, periods: int | None = None) -> dict[str, Any]:
+def run_point(netlist: Path, corner: str, temp: float, periods: int | None = None,
+              attempts: int = 3) -> dict[str, Any]:
     name = f"sense_{corner}_{temp:+d}".replace("+", "p").replace("-", "m")
     f0 = f_guess(corner, temp)
     n = periods or periods_wanted(f0)
     tstop = (n + 2.5) / f0
     t0 = time.time()
-    for attempt in range(3):
+    for attempt in range(attempts):
         d = spice.run_dir(name)
         err = None
         try:
@@ -318,7 +319,7 @@ def run_point(netlist: Path, corner: str, temp: float, periods: int | None = Non
             err = str(e).splitlines()[-3:]
         res = analyse(d / "wave.txt") if (d / "wave.txt").exists() else {"f_hz": math.nan, "ring_rises": 0}
         res["spice_error"] = err
-        if res["ring_rises"] >= 4 or err or attempt == 2:
+        if res["ring_rises"] >= 4 or err or attempt == attempts - 1:
             break
         tstop *= 4
     res.update({"corner": corner, "temp_c": temp, "vdd": VDD, "vddl_start": vddl_start(corner, temp),
@@ -340,7 +341,8 @@ def fit(points: list[dict[str, Any]]) -> dict[str, Any]:
     return {"a": a, "b": b, "resid_k": resid, "max_abs_resid_k": max(abs(r) for r in resid)}
 
 
-def sweep(points: list[tuple[str, int]], gds: Path | None = None, workers: int = 4) -> dict[str, Any]:
+def sweep(points: list[tuple[str, int]], gds: Path | None = None, workers: int = 4,
+          periods: int | None = None, attempts: int = 3) -> dict[str, Any]:
     OUT.mkdir(parents=True, exist_ok=True)
     gds = gds or BUILD / "sensor" / "sensor.gds"
     t0 = time.time()
@@ -348,7 +350,7 @@ def sweep(points: list[tuple[str, int]], gds: Path | None = None, workers: int =
     t_ext = time.time() - t0
     net, info = prepare(spc)
     with ThreadPoolExecutor(max_workers=workers) as ex:
-        res = list(ex.map(lambda cp: run_point(net, *cp), points))
+        res = list(ex.map(lambda cp: run_point(net, *cp, periods=periods, attempts=attempts), points))
     out: dict[str, Any] = {"gds": str(gds), "extract_s": round(t_ext, 1), "netlist": info,
                            "points": res, "fits": {}}
     for corner in sorted({p["corner"] for p in res}):

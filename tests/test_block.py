@@ -88,3 +88,56 @@ def test_lvs_catches_a_swap(blocks: dict[str, dict[str, Any]], tmp_path: Path) -
     bad = tmp_path / "swapped.cdl"
     bad.write_text(cdl.replace(line, " ".join(parts)))
     assert not run_block_lvs(out / "sensor.gds", "lhc_sensor", bad, tmp_path / "lvs")
+
+
+# ---------------------------------------------------------------- sensing after extraction
+
+SENSE_TEMPS = (-40, 27, 125)
+
+
+@pytest.fixture(scope="module")
+def sensed() -> dict[str, Any]:
+    """The routed sensor block (placed and merged here if the block fixture has not run),
+    extracted by Magic and simulated at tt -40, 27, 125 C (block.sense: VDDL started at the
+    header's equilibrium, a few ring periods per point, one attempt each)."""
+    from block import sense
+    gds = run.BUILD / "sensor" / "sensor.gds"
+    if not gds.exists():
+        run.run("sensor", do_check=False)
+    t0 = time.time()
+    r = sense.sweep([("tt", t) for t in SENSE_TEMPS], gds, workers=3, periods=3, attempts=1)
+    for p in r["points"]:
+        print(f"\ntt {p['temp_c']:+d} C: f {p['f_hz']:.4g} Hz, rises {p['ring_rises']}, ringclk falls "
+              f"{p.get('ringclk_falls')}, RCNT {p.get('rcnt_end')}, FCNT {p.get('fcnt')}, "
+              f"VDDL end {p.get('vddl_end')}, error {p.get('spice_error')}, {p['sim_s']} s")
+    print(f"sensing: {time.time() - t0:.0f} s; fits {r['fits']}")
+    return r
+
+
+def test_sensed_ring_oscillates_and_rises(sensed: dict[str, Any]) -> None:
+    """The extracted ring oscillates at every temperature and its frequency rises with it."""
+    f = [p["f_hz"] for p in sensed["points"]]
+    assert all(x == x and x > 0 for x in f), f"ring frequency per temperature {SENSE_TEMPS}: {f}"
+    assert all(b > a for a, b in zip(f, f[1:])), f"not monotonic: {f}"
+
+
+def test_sensed_counters_count(sensed: dict[str, Any]) -> None:
+    """The reference counter reads its 5 REFCLK edges; the ring counter reads, after every
+    falling edge of the converted ring, the number of edges so far (at least 2 edges)."""
+    for p in sensed["points"]:
+        assert p.get("fcnt") == sense_ref_edges(), f"FCNT at {p['temp_c']} C: {p.get('fcnt')}"
+        assert p.get("ringclk_falls", 0) >= 2, f"{p['temp_c']} C: converter output fell {p.get('ringclk_falls')} times"
+        assert not p["rcnt_errors"], f"{p['temp_c']} C: RCNT (edge, read) {p['rcnt_errors'][:5]}"
+
+
+def test_sensed_fit_residual(sensed: dict[str, Any]) -> None:
+    """T = b/(ln f - a) over the three points: residual within 3 K (schematic study: 2.6 K
+    over eight points)."""
+    fi = sensed["fits"].get("tt")
+    assert fi is not None and len(fi["resid_k"]) == len(SENSE_TEMPS), sensed["fits"]
+    assert fi["b"] < 0 and fi["max_abs_resid_k"] < 3.0, fi
+
+
+def sense_ref_edges() -> int:
+    from block import sense
+    return sense.REF_EDGES

@@ -69,4 +69,65 @@ swapped fails LVS (the check is not vacuous).
 - **Liberty**: no `lib/*.lib` yet; the OpenSTA step and `test_everycell_timing` skip. The step
   was exercised against a throw-away scalar Liberty (not committed).
 - The top Makefile needs `-include block/block.mk` (not my file).
-- Extracted temperature simulation (issue 6 item 4): not done.
+
+## Sensing after extraction (issue 6 items 4-5): tools work, the block does NOT sense yet
+
+**Ring changed to the designed flavour** (`block/netlist.py`): the sensor used `lhc_inv_1` /
+`lhc_nand2en_1` (lv, L = 0.13 um), not the ring the header was sized for (`sensor/design.json`:
+hv, L = 0.45 um). It now picks `lhc_nand2en_1_hv` + 6 x `lhc_inv_1_hv`; a 4-site gap (with a
+Metal2 VDDL bridge) keeps the first ring cell out of `cut_rows`' halo around the header.
+Rebuilt: 478.1 x 221.8 um die, 0 router violations, kit DRC 0, LVS match (DRC 360 s under load).
+
+**Extraction** (`block/sense.py`, `make block-sense`): Magic with the kit magicrc,
+`flatten` then `extract all`, `ext2spice cthresh 0`: 1522 devices, 3739 capacitors, 40 s.
+(Hierarchical `extract all` of the routed GDS took 5 min 14 s: thousands of overlapping
+fill/via instances.) Identical parallel devices are merged into one instance with m = N
+(the 1000 header fingers become 4 instances): 514 device lines.
+
+**Simulation** (ngspice 45, kit PSP models, VDD = 1.2 V at every corner, gmin 1e-18, gear):
+OP with EN = 0, RESET_B = 0 and VDDL held (`.ic`) at the header's equilibrium from
+reports/header.md; RESET_B up at 2 ns, EN at 3 ns; 5 REFCLK falling edges at 10-60 ns; then
+a few expected ring periods. Probes: VDDL, the ring node into the converter (RINGA), the
+converter output (RINGCLK), I(VDD), RCNT, FCNT. Up to 4 ngspice processes.
+
+Measured so far (tt; partial, the machine ran at load 40-50):
+
+| T (C) | f ring (Hz) | periods seen | VDDL start -> measured (V) | RINGCLK falls | RCNT end | FCNT | P (W) | note |
+|---|---|---|---|---|---|---|---|---|
+| 125 | 1.01e6 | 11 | 0.464 -> 0.449 / 0.446 | 1 | 8 | 5 | 4.1e-7 | converter output stuck low after its first fall |
+| 100 | 2.80e5 | 1 | 0.423 -> 0.409 | 1 | 3 | 5 | 5.1e-7 | as above |
+| 50 | - | <1 | 0.357 -> 0.346 | 1 | 1 | 5 | - | "timestep too small" at a ring-counter flop node, 83 us |
+| 27 | - | 0 | 0.329 -> 0.326 | 0 | 15 | 5 | - | same error at 147 us; ring had not completed a period |
+| -40 | - | 0 | 0.247 -> **0.100** | 0 | 124 | 53 (at 18 s) | - | VDDL collapsed, ring stopped |
+
+Findings (each is a defect of the block as extracted, not of the measurement):
+
+1. **Converter**: `lhc_lsconv_1` follows the ring's first falling edge (RINGCLK 1.2 -> 0 V) and
+   never rises again, although its input RINGA swings 0 -> 0.45 V at 1 MHz (125 C) and 0.41 V
+   (100 C) for 11 periods. So the ring counter receives one clock edge. Owner: sensor/converter.
+2. **Counter flops**: with their clock held still for long (RINGCLK low; REFCLK high at
+   -40 C for seconds) the `lhc_dfrn_1` chains change state with no clock edge: RCNT reads 3, 8,
+   15 after 0-1 edges, FCNT went 5 -> 53 at -40 C over 18 s, and ngspice stops with
+   "timestep too small" at a ring-counter flop's D node at 27 and 50 C. The reference
+   counter is right (5) right after its 5 edges. Owner: bench/dfrn.
+3. **VDDL at -40 C**: started at 0.247 V, VDDL fell to 0.100 V and the ring stopped: in the
+   block something on VDDL (the converter's lv input stack, extracted junctions/wiring) leaks
+   more than the header's 47 fA at -40 C (reports/header.md). At 100-125 C VDDL settles
+   14-15 mV below the schematic equilibrium.
+4. Extracted ring frequency at 125 C is 1.01 MHz (schematic 2.24 MHz), at 100 C 280 kHz
+   (schematic 622 kHz): the extracted wiring roughly halves it.
+
+Not yet measured (blocked by 1-3 or not run for time): 8 tt temperatures, ss/ff at -40/27/125,
+the fit a, b and residual (`block.sense` computes them: least squares of ln f on 1/T,
+residual b/(ln f - a) - T per point), power at 27 C, conversion time.
+
+**Area and OpenFASOC** (reference doc section 8, sky130 tempsense generator): our die is
+478.1 x 221.8 um = 0.106 mm^2, dominated by the 427 um wide header (2 x 500 hv fingers of
+2 um); OpenFASOC's floorplan report gives 1854 um^2 design area (14 % utilisation) and
+OpenSTA power 0.94 nW (leakage estimate), a 24-bit output and T proportional to
+b/(ln d_out - a); its example spec runs -20..100 C. Our schematic header + ring draw 57 pW at
+27 C tt (reports/header.md); the block's 27 C power after extraction is not measured yet.
+
+`tests/test_block.py::test_sensed_*` runs the reduced version (extraction, tt at -40, 27,
+125 C, 3 periods, one attempt each) and asserts an oscillating, monotonic ring, the counters'
+counts and a fit residual under 3 K: they fail today on findings 1-3.
