@@ -187,3 +187,32 @@ def counter_deck(corner: str, temp: float, freq: float, bursts: tuple[int, ...] 
     tmax = max(20e-12, T / 8)
     lines.append(f".option method=gear\n.control\ntran 20p {t:.4e} 0 {tmax:.4g}\nwrdata wave.txt {probes}\n.endc\n.end\n")
     return "".join(lines), samples
+
+
+# ----------------------------------------------------------------- power
+
+def power_deck(corner: str, temp: float, load: float = 0.0, period: float = 2e-9,
+               cycles: int = 4, p: dfrn.DfrnParams | None = None) -> str:
+    """Supply energy per clock cycle, D = QN (Q toggles every cycle, as a counter stage) and
+    D = 1 (Q idle at 1), plus the DC leakage at the t = 0 state (CLK high, RESET_B low, Q = 0). Prints e_toggle, e_idle
+    (J per cycle, cycles 2..cycles averaged) and i_leak (A)."""
+    vdd = SUPPLY[corner]
+    t0 = 2e-9
+    clk = [(0.0, 1)] + [x for k in range(cycles) for x in ((t0 + k * period, 0),
+                                                          (t0 + k * period + period / 2, 1))]
+    lines = [_head(corner, temp), subckt(p)]
+    for tag, dnet in (("t", "QNt"), ("i", "VDDi")):
+        lines.append(f"Vdd{tag} VDD{tag} 0 {vdd:g}\n")
+        lines.append(f"X{tag} CLK{tag} {dnet} RB Q{tag} QN{tag} VDD{tag} 0 {SUBCKT}\n")
+        lines.append(f"CQ{tag} Q{tag} 0 {load:g}\nCQN{tag} QN{tag} 0 {load:g}\n")
+        lines.append(_pwl(f"Vclk{tag}", f"CLK{tag}", _steps(clk, vdd)))
+    lines.append(_pwl("Vrb", "RB", [(0.0, 0.0), (1e-9, 0.0), (1e-9 + SLEW, vdd)]))
+    a, b = t0 + period - period / 4, t0 + (cycles - 1) * period + 3 * period / 4
+    n = cycles - 2
+    lines.append(f".control\ntran 2p {t0 + cycles * period:.6g} 0 10p\n"
+                 f"meas tran qt INTEG i(Vddt) FROM={a:.6g} TO={b:.6g}\n"
+                 f"meas tran qi INTEG i(Vddi) FROM={a:.6g} TO={b:.6g}\n"
+                 f"let e_toggle = -qt * {vdd:g} / {n}\nlet e_idle = -qi * {vdd:g} / {n}\n"
+                 "echo e_toggle = $&e_toggle\necho e_idle = $&e_idle\n"
+                 "op\nlet i_leak = -i(Vddi)\necho i_leak = $&i_leak\n.endc\n.end\n")
+    return "".join(lines)

@@ -3,6 +3,7 @@
     python -m bench.dfrn.run function [--corners tt:27,ss:125 ...]
     python -m bench.dfrn.run counter  [--corners ...]      (fastest clock the counter counts)
     python -m bench.dfrn.run counter --extracted [--corners ss:125,ff:-40]
+    python -m bench.dfrn.run power [--corners tt:27]   (energy per clock cycle, leakage)
 
 ``--extracted``: the eight flops are the Magic extraction of the dfrn_1 layout
 (``verify.extract``, every coupling capacitance); the counter counts two bursts of 130 edges
@@ -206,7 +207,7 @@ def parse_points(text: str | None) -> list[tuple[str, float]]:
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("bench", choices=("function", "counter"))
+    ap.add_argument("bench", choices=("function", "counter", "power"))
     ap.add_argument("--corners", help="corner:temp,... (default: tt/ss/ff x -40/27/125)")
     ap.add_argument("--extracted", action="store_true",
                     help="counter from the Magic extraction of the dfrn_1 layout, at the ring's fastest clock")
@@ -218,6 +219,13 @@ def main(argv: list[str] | None = None) -> int:
         for r in results:
             print(json.dumps(asdict(r)))
         return 0 if all(r.ok for r in results) else 1
+    if args.bench == "power":
+        for c, t in points:
+            r = spice.run_deck(decks.power_deck(c, t), f"dfrn_power_{c}_{t:g}")
+            print(json.dumps({"corner": c, "temp": t, "e_toggle_fJ": round(r["e_toggle"] * 1e15, 2),
+                              "e_idle_fJ": round(r["e_idle"] * 1e15, 2),
+                              "leak_pW": round(r["i_leak"] * decks.SUPPLY[c] * 1e12, 1)}))
+        return 0
     from concurrent.futures import ThreadPoolExecutor
     sub = extracted() if args.extracted else None
     ok = True
