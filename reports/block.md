@@ -95,10 +95,14 @@ Measured so far (tt; partial, the machine ran at load 40-50):
 | T (C) | f ring (Hz) | periods seen | VDDL start -> measured (V) | RINGCLK falls | RCNT end | FCNT | P (W) | note |
 |---|---|---|---|---|---|---|---|---|
 | 125 | 1.01e6 | 11 | 0.464 -> 0.449 / 0.446 | 1 | 8 | 5 | 4.1e-7 | converter output stuck low after its first fall |
-| 100 | 2.80e5 | 1 | 0.423 -> 0.409 | 1 | 3 | 5 | 5.1e-7 | as above |
+| 100 | 2.68e5 | 12 (rerun 4x longer) | 0.423 -> 0.409 / 0.406 | 1 | 8 | 5 | 6.0e-7 | as above |
+| 75 | - | 2 rises | 0.389 -> 0.379 | 2 | 3 | 5 | - | "timestep too small" at a flop node |
 | 50 | - | <1 | 0.357 -> 0.346 | 1 | 1 | 5 | - | "timestep too small" at a ring-counter flop node, 83 us |
 | 27 | - | 0 | 0.329 -> 0.326 | 0 | 15 | 5 | - | same error at 147 us; ring had not completed a period |
 | -40 | - | 0 | 0.247 -> **0.100** | 0 | 124 | 53 (at 18 s) | - | VDDL collapsed, ring stopped |
+
+ss 125 C (VDD 1.2 V): 3.84e5 Hz over 4 periods, VDDL 0.487 -> 0.474 V, RINGCLK 1 fall, RCNT 12,
+FCNT 5, P 5.9e-8 W. ff and the remaining points were not reached in the time available.
 
 Findings (each is a defect of the block as extracted, not of the measurement):
 
@@ -114,7 +118,7 @@ Findings (each is a defect of the block as extracted, not of the measurement):
    block something on VDDL (the converter's lv input stack, extracted junctions/wiring) leaks
    more than the header's 47 fA at -40 C (reports/header.md). At 100-125 C VDDL settles
    14-15 mV below the schematic equilibrium.
-4. Extracted ring frequency at 125 C is 1.01 MHz (schematic 2.24 MHz), at 100 C 280 kHz
+4. Extracted ring frequency at 125 C is 1.01 MHz (schematic 2.24 MHz), at 100 C 268 kHz
    (schematic 622 kHz): the extracted wiring roughly halves it.
 
 Not yet measured (blocked by 1-3 or not run for time): 8 tt temperatures, ss/ff at -40/27/125,
@@ -130,4 +134,6 @@ b/(ln d_out - a); its example spec runs -20..100 C. Our schematic header + ring 
 
 `tests/test_block.py::test_sensed_*` runs the reduced version (extraction, tt at -40, 27,
 125 C, 3 periods, one attempt each) and asserts an oscillating, monotonic ring, the counters'
-counts and a fit residual under 3 K: they fail today on findings 1-3.
+counts and a fit residual under 3 K: they fail today on findings 1-3. Its run time is not
+yet measured (the first run was stopped at the time limit, still simulating -40 C, over 8 min
+at load 40-50): a stalled cold point needs a shorter stop time before this fits CI.
