@@ -67,7 +67,9 @@ Returned dict (plain JSON)::
 ("_falling" becomes "_rising" for a rising-edge cell; "rise" names the edge of the
 constrained pin; for an active-high reset the released edge is "fall".) Tables: variable_1
 = constrained_pin_transition, variable_2 = related_pin_transition. A value that could not be
-bracketed in its search range is ``None`` (the reason is in ``"errors"``).
+bracketed in its search range is ``None`` (the reason is in ``"errors"``); removal has no
+reference delay (``None``). ``"retries"`` lists decks that did not run the first time (an
+ngspice error or time-out under load) and were run once more.
 """
 from __future__ import annotations
 
@@ -255,6 +257,19 @@ def _passes(res: dict[str, float], case: Case, want: str, mode: str, vdd: float,
     return d == d and 0 < d <= PUSHOUT * ref
 
 
+def _run(info: CellInfo, corner: Corner, points: list[tuple[Case, float]], load: float,
+         workers: int | None, name, errors: list[str]) -> list[dict[str, float]]:
+    """One round of decks; a deck that did not run (ngspice error or time-out, which is not a
+    failed criterion) is run once more, and noted in ``errors``."""
+    decks = [(_deck(info, corner, c, x, load), name(c, "mid")) for c, x in points]
+    out = spice.run_many(decks, workers)
+    for k, r in enumerate(out):
+        if "error" in r:
+            errors.append(f"retried {decks[k][1]}: {r.get('_message', '')[:200]}")
+            out[k] = spice.run_many([decks[k]], 1)[0]
+    return out
+
+
 def _bisect_all(info: CellInfo, corner: Corner, cases: list[Case], load: float,
                 iterations: int, workers: int | None) -> tuple[dict[Case, float | None],
                                                                 dict[Case, float], list[str]]:
@@ -278,9 +293,13 @@ def _bisect_all(info: CellInfo, corner: Corner, cases: list[Case], load: float,
     for c in cases:
         decks += [(_deck(info, corner, c, hi[c], load), name(c, "ref")),
                   (_deck(info, corner, c, lo[c], load), name(c, "lo"))]
-    out = spice.run_many(decks, workers)
-    ref: dict[Case, float] = {}
     errors: list[str] = []
+    out = spice.run_many(decks, workers)
+    for k, r in enumerate(out):  # a deck that did not run (not a failed criterion): once more
+        if "error" in r:
+            errors.append(f"retried {decks[k][1]}: {r.get('_message', '')[:200]}")
+            out[k] = spice.run_many([decks[k]], 1)[0]
+    ref: dict[Case, float] = {}
     active = []
     result: dict[Case, float | None] = {}
     for k, c in enumerate(cases):
@@ -290,7 +309,8 @@ def _bisect_all(info: CellInfo, corner: Corner, cases: list[Case], load: float,
             errors.append(f"{c}: fails at the long offset {hi[c]:.3g} s ({r_hi})")
             result[c] = None
             continue
-        ref[c] = r_hi.get("dcq", math.nan)
+        if mode != "none":
+            ref[c] = r_hi.get("dcq", math.nan)
         if _passes(r_lo, c, want, mode, vdd, ref[c] if mode != "none" else None):
             if c.kind in ("clock_high", "clock_low", "reset_low"):
                 result[c] = lo[c]   # limited by the pulse's own ramps
@@ -303,8 +323,7 @@ def _bisect_all(info: CellInfo, corner: Corner, cases: list[Case], load: float,
         if not active:
             break
         mids = {c: (lo[c] + hi[c]) / 2 for c in active}
-        out = spice.run_many([(_deck(info, corner, c, mids[c], load), name(c, "mid"))
-                              for c in active], workers)
+        out = _run(info, corner, [(c, mids[c]) for c in active], load, workers, name, errors)
         for c, r in zip(active, out):
             want, mode = meta(c)
             if _passes(r, c, want, mode, vdd, ref[c] if mode != "none" else None):
@@ -338,7 +357,8 @@ def constraints(info: CellInfo, corner: Corner, slews: list[float], workers: int
 
     out: dict = {"cell": info.name, "corner": corner.name, "units": "s", "criterion": CRITERION,
                  "constrained_slews": sub, "related_slews": sub, "reference_clk_q": {},
-                 "errors": errors}
+                 "errors": [e for e in errors if not e.startswith("retried")],
+                 "retries": [e for e in errors if e.startswith("retried")]}
     lib: dict = {}
     for kind, d in tables:
         key = f"{kind}_{d}"
