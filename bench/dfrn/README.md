@@ -2,6 +2,8 @@
 
     python -m bench.dfrn.run function     # tt/ss/ff x -40/27/125 C
     python -m bench.dfrn.run counter      # fastest clock the 8-bit ripple counter counts
+    python -m bench.dfrn.run counter --extracted [--corners ss:125,ff:-40] [--no-fmax]
+    python -m bench.dfrn.run power        # energy per clock cycle, leakage
 
 Supplies: tt 1.20 V, ss 1.08 V, ff 1.32 V. Input slews 50 ps (0-100 %), 5 fF on Q and QN.
 Decks run in build/spice/ (never committed).
@@ -34,3 +36,84 @@ Fastest input clock that still counts (bisection to about 9 %, then the full bur
 
 For comparison, the kit's sg13g2_dfrbp_1 (rising edge) Liberty typ_1p20V_25C gives
 CLK->Q rise about 0.19-0.25 ns at this slew and load.
+
+## Ripple counter from the extracted layout (dfrn_1)
+
+`counter --extracted`: the dfrn_1 layout is rebuilt from the generator and extracted with
+Magic and the kit's magicrc (`verify.extract`, `ext2spice cthresh 0`: 30 MOS, 117 coupling
+and ground capacitances, 24.6 fF in all), in `build/extract/dfrn_counter/`. Eight instances
+form the counter (ports connected by name), 2 fF on each stage output, clock slew 50 ps
+(0-100 %), ngspice with `method=gear` and a largest step of an eighth of the clock period.
+
+Clock: **6.48 MHz**, the ring's highest frequency anywhere in `reports/header.md` (ff,
+125 C; `run.ring_fmax()` reads it from that table). Two bursts of 130 falling edges with a
+pause after each; the count must read 130, then 4 (every bit toggled, the counter wrapped):
+
+| corner | T (C) | netlist | clock | counts read | result | ngspice wall time |
+|---|---|---|---|---|---|---|
+| ss | 125 | extracted | 6.48 MHz | 130, 4 | counts | 320 s (machine at load 24 on 8 cores) |
+| ff | -40 | extracted | 6.48 MHz | 130, 4 | counts | 330 s (same) |
+
+The other seven corner/temperature points (and the counter's own fastest clock from the
+extracted netlist, `fastest_clock(..., sub=)`, the same search as the pre-layout table) were
+still running when this was written: not yet measured.
+
+`tests/test_dfrn.py::test_counter_extracted` runs ss/125 C and ff/-40 C in parallel and
+asserts the counts [130, 4]. One 40 us run is 73 k Newton iterations (17 k time points);
+on an idle machine expect about 1-2 min per corner.
+
+## Timing constraints (pre-layout, `cellkit/char/constraints.py`)
+
+Bisection in ngspice on the CDL netlist, every time between 50 % points, 5 fF on Q and QN,
+resolution 2.5 ns / 2^9 = 4.9 ps (the test) or 2^10 (the Liberty default). Criterion: the
+smallest offset at which Q reaches its correct value (beyond 80 % / 20 % of VDD) and
+CLK->Q is no more than 1.10 x its value with a long (1.5 ns) offset; removal and the reset
+pulse: Q stays below 20 % of VDD. "rise"/"fall" name the edge of D (or RESET_B).
+
+tt 1.20 V 27 C, D / RESET_B and CLK slews 50 ps (20-80 %):
+
+| constraint (vs falling CLK) | value (ps) |
+|---|---|
+| setup, D rising | 20.5 |
+| setup, D falling | 1.0 |
+| hold, D rising | -3.9 |
+| hold, D falling | 40.0 |
+| recovery (RESET_B rising) | -43.0 |
+| removal (RESET_B rising) | 69.3 |
+| min pulse width CLK low (slave phase) | 147 |
+| min pulse width RESET_B low | 86 |
+| CLK->Q with a long setup (Q rise / fall) | 320 / 251 |
+
+(The CLK-high pulse width of that run came out at 794 ps although single runs at 120 ps to
+800 ps all pass with the same criterion (CLK->Q 320-321 ps): one deck of the first bisection
+round must have failed to run under the load, and was then taken as a failed criterion.
+`constraints.py` now reruns a deck that did not run and records it under `retries`. Single
+runs put the CLK-high minimum between 83 ps (a triangle pulse of two 50 ps ramps: fails)
+and 120 ps (passes).)
+
+## Against the kit's sg13g2_dfrbp_1
+
+The kit flop captures on the **rising** clock edge, ours on the **falling** edge. Like is
+compared with like by taking each figure at the clock edge that is active for that flop:
+CLK->Q from the kit's rising edge vs our falling edge; setup and hold of D against that edge
+(the kit's `setup_rising` / `hold_rising` vs our `setup_falling` / `hold_falling`); the
+clock pulse widths swap roles (the kit's CLK-low phase loads its master as our CLK-high
+phase does). Kit figures are from its Liberty `sg13g2_stdcell_typ_1p20V_25C.lib`
+(read in place, 20-80 % slews, 50 % delays, the same definitions as ours), ours are
+ngspice at tt 1.20 V 27 C; the kit's first table point is 18.6 ps slew, 1 fF.
+
+| figure | sg13g2_dfrbp_1 (kit) | lhc_dfrn_1 (ours) |
+|---|---|---|
+| area (cell boundary) | 52.6 um2 (13.92 x 3.78 um) | 82.3 um2 (16.32 x 5.04 um, 34 sites, with its own closed guard rings; 1.56 x) |
+| CLK->Q rise / fall | 190 / 172 ps (18.6 ps, 1 fF); about 216 / 197 ps interpolated at 50 ps, 5 fF | 320 / 251 ps (50 ps, 5 fF) |
+| setup D rise / fall | 112 / 115 ps (18.6 ps slews) | 20.5 / 1.0 ps (50 ps slews) |
+| hold D rise / fall | -56 / -32 ps | -3.9 / 40.0 ps |
+| min pulse width | CLK high 112 ps, low 131 ps | CLK low 147 ps, CLK high see above |
+| clock energy, Q idle | 11.1 + 20.7 = 31.8 fJ per cycle (CLK rise + fall internal power, D = 1, Q = 1) | 26.3 fJ per cycle (supply energy, D = 1, Q = 1, 0 fF) |
+| energy, Q toggling every cycle | (no single figure: clock internal power plus Q and QN internal power) | 64.4 fJ per cycle (D = QN, 0 fF on Q and QN) |
+| leakage | 567 pW (cell_leakage_power) | 351 pW (CLK high, RESET_B low, Q = 0) |
+| CLK / D capacitance | 2.80 / 1.55 fF | (in the Liberty, issue 5) |
+
+Our flop is slower from clock to Q (the clock is buffered twice inside and every device is
+0.50 / 0.70 um, made for counting a MHz-range ring, not for speed) but its setup + hold
+window is narrow (about 60 ps), and it uses less clock energy and leakage.
