@@ -130,12 +130,14 @@ class _Wave:
             if new == lvl:
                 continue
             a, b = t50 - ramp / 2, t50 + ramp / 2
-            a = max(a, pts[-1][0] + 1e-15)
-            b = max(b, a + 1e-15)
+            a = max(a, pts[-1][0] + 1e-13)
+            b = max(b, a + 1e-13)
             pts += [(a, lvl * self.vdd), (b, new * self.vdd)]
             lvl = new
         pts.append((max(tstop, pts[-1][0] + 1e-12), lvl * self.vdd))
-        return "PWL(" + " ".join(f"{t:.10e} {v:.6g}" for t, v in pts) + ")"
+        # times on a 0.1 ps grid: breakpoints closer than that to each other made ngspice
+        # stop with "timestep too small" at a PWL corner
+        return "PWL(" + " ".join(f"{round(t * 1e13) / 1e13:.10e} {v:.6g}" for t, v in pts) + ")"
 
 
 def _ramp_ok(a: float, b: float, ramp: float) -> bool:
@@ -229,7 +231,7 @@ def _deck(info: CellInfo, corner: Corner, case: Case, x: float, load: float) -> 
     cdir = "FALL=1" if act == 0 else "RISE=1"
     # largest step 10 ps; ngspice's truncation-error control refines the edges (a fixed
     # 2 ps step cost 5x the time for the same delays within 1 ps)
-    lines += [".control", f"tran 1p {tstop:.6g} 0 {TMAX:g}",
+    lines += [".option method=gear", ".control", f"tran 1p {tstop:.6g} 0 {TMAX:g}",
               f"meas tran dcq TRIG v({s['clock']}) VAL={vdd / 2:g} TD={td:.6g} {cdir} "
               f"TARG v({q}) VAL={vdd / 2:g} TD={td:.6g} CROSS=1",
               f"meas tran qend FIND v({q}) AT={tstop - 1e-12:.6g}",
@@ -266,7 +268,10 @@ def _run(info: CellInfo, corner: Corner, points: list[tuple[Case, float]], load:
     for k, r in enumerate(out):
         if "error" in r:
             errors.append(f"retried {decks[k][1]}: {r.get('_message', '')[:200]}")
-            out[k] = spice.run_many([decks[k]], 1)[0]
+            c, x = points[k]
+            out[k] = spice.run_many([(_deck(info, corner, c, x + 0.5e-12, load), decks[k][1])], 1)[0]
+            if "error" in out[k]:  # a deck that cannot run is an error, not a failed criterion
+                errors.append(f"{c} at {x:.4g} s: ngspice did not run the deck")
     return out
 
 
