@@ -59,7 +59,8 @@ extracted netlist, `fastest_clock(..., sub=)`, the same search as the pre-layout
 still running when this was written: not yet measured.
 
 `tests/test_dfrn.py::test_counter_extracted` runs ss/125 C and ff/-40 C in parallel and
-asserts the counts [130, 4]. One 40 us run is 73 k Newton iterations (17 k time points);
+asserts the counts [130, 4] (passed: 373 s with the machine at load 35; one 40 us run is
+73 k Newton iterations, 17 k time points);
 on an idle machine expect about 1-2 min per corner.
 
 ## Timing constraints (pre-layout, `cellkit/char/constraints.py`)
@@ -70,26 +71,33 @@ smallest offset at which Q reaches its correct value (beyond 80 % / 20 % of VDD)
 CLK->Q is no more than 1.10 x its value with a long (1.5 ns) offset; removal and the reset
 pulse: Q stays below 20 % of VDD. "rise"/"fall" name the edge of D (or RESET_B).
 
-tt 1.20 V 27 C, D / RESET_B and CLK slews 50 ps (20-80 %):
+tt 1.20 V 27 C, D / RESET_B and CLK slews 50 ps (20-80 %), 2^10 steps (2.4 ps), 120 s
+on 8 cores (machine at load 20-30):
 
 | constraint (vs falling CLK) | value (ps) |
 |---|---|
 | setup, D rising | 20.5 |
-| setup, D falling | 1.0 |
-| hold, D rising | -3.9 |
-| hold, D falling | 40.0 |
-| recovery (RESET_B rising) | -43.0 |
+| setup, D falling | -1.5 |
+| hold, D rising | -6.3 |
+| hold, D falling | 37.6 |
+| recovery (RESET_B rising) | -45.4 |
 | removal (RESET_B rising) | 69.3 |
-| min pulse width CLK low (slave phase) | 147 |
-| min pulse width RESET_B low | 86 |
+| min pulse width CLK high (master phase) | 94 |
+| min pulse width CLK low (slave phase) | 146 |
+| min pulse width RESET_B low | 83 (= the pulse's own two ramps: a triangle already clears) |
 | CLK->Q with a long setup (Q rise / fall) | 320 / 251 |
 
-(The CLK-high pulse width of that run came out at 794 ps although single runs at 120 ps to
-800 ps all pass with the same criterion (CLK->Q 320-321 ps): one deck of the first bisection
-round must have failed to run under the load, and was then taken as a failed criterion.
-`constraints.py` now reruns a deck that did not run and records it under `retries`. Single
-runs put the CLK-high minimum between 83 ps (a triangle pulse of two 50 ps ramps: fails)
-and 120 ps (passes).)
+Capturing a 1 the flop needs D still from 20.5 ps before to 37.6 ps after the edge (the
+internal CP closes the master's transmission gate two inverter delays after CLK). Capturing
+a 0 the two ends cross (-1.5 / -6.3 ps): each end is measured with its own history (setup:
+Q was 1; hold: D was 0 for 1.5 ns) and each is the passing end of its bisection, so this is a
+window of about zero, not a usable negative one. Negative recovery: a RESET_B release up to
+45 ps after the clock edge still lets the edge load the 1 the master holds (its feedback
+only closes after the edge); removal 69 ps: released later, the edge is ignored.
+
+`tests/test_dfrn.py::test_hold_boundary` checks that the hold is the boundary: D changing
+at the measured hold passes, 5 ps earlier fails, and inside the setup-hold window Q takes
+the new D (corrupted).
 
 ## Against the kit's sg13g2_dfrbp_1
 
@@ -106,9 +114,9 @@ ngspice at tt 1.20 V 27 C; the kit's first table point is 18.6 ps slew, 1 fF.
 |---|---|---|
 | area (cell boundary) | 52.6 um2 (13.92 x 3.78 um) | 82.3 um2 (16.32 x 5.04 um, 34 sites, with its own closed guard rings; 1.56 x) |
 | CLK->Q rise / fall | 190 / 172 ps (18.6 ps, 1 fF); about 216 / 197 ps interpolated at 50 ps, 5 fF | 320 / 251 ps (50 ps, 5 fF) |
-| setup D rise / fall | 112 / 115 ps (18.6 ps slews) | 20.5 / 1.0 ps (50 ps slews) |
-| hold D rise / fall | -56 / -32 ps | -3.9 / 40.0 ps |
-| min pulse width | CLK high 112 ps, low 131 ps | CLK low 147 ps, CLK high see above |
+| setup D rise / fall | 112 / 115 ps (18.6 ps slews) | 20.5 / -1.5 ps (50 ps slews) |
+| hold D rise / fall | -56 / -32 ps | -6.3 / 37.6 ps |
+| min pulse width (master / slave phase) | CLK low 131 ps (master), high 112 ps (slave) | CLK high 94 ps (master), low 146 ps (slave) |
 | clock energy, Q idle | 11.1 + 20.7 = 31.8 fJ per cycle (CLK rise + fall internal power, D = 1, Q = 1) | 26.3 fJ per cycle (supply energy, D = 1, Q = 1, 0 fF) |
 | energy, Q toggling every cycle | (no single figure: clock internal power plus Q and QN internal power) | 64.4 fJ per cycle (D = QN, 0 fF on Q and QN) |
 | leakage | 567 pW (cell_leakage_power) | 351 pW (CLK high, RESET_B low, Q = 0) |
@@ -116,4 +124,6 @@ ngspice at tt 1.20 V 27 C; the kit's first table point is 18.6 ps slew, 1 fF.
 
 Our flop is slower from clock to Q (the clock is buffered twice inside and every device is
 0.50 / 0.70 um, made for counting a MHz-range ring, not for speed) but its setup + hold
-window is narrow (about 60 ps), and it uses less clock energy and leakage.
+window is narrow (about 58 ps capturing a 1, about zero capturing a 0), and it uses less
+clock energy and leakage. Its area is 1.56 x the kit cell's: the taller 5.04 um row and the
+closed rings.
