@@ -108,7 +108,9 @@ CLK->Q from the kit's rising edge vs our falling edge; setup and hold of D again
 clock pulse widths swap roles (the kit's CLK-low phase loads its master as our CLK-high
 phase does). Kit figures are from its Liberty `sg13g2_stdcell_typ_1p20V_25C.lib`
 (read in place, 20-80 % slews, 50 % delays, the same definitions as ours), ours are
-ngspice at tt 1.20 V 27 C; the kit's first table point is 18.6 ps slew, 1 fF.
+ngspice at tt 1.20 V 27 C; the kit's first table point is 18.6 ps slew, 1 fF. The kit's Liberty
+does not state its setup/hold pass criterion (ours: 10 % CLK->Q push-out), so its constraint
+figures compare in size, not to the picosecond.
 
 | figure | sg13g2_dfrbp_1 (kit) | lhc_dfrn_1 (ours) |
 |---|---|---|
