@@ -1,20 +1,28 @@
-"""Committed views equal the regenerated ones: LEF and Verilog are regenerated from the
-cells and compared in full.
+"""Committed views equal the regenerated ones, and one arc a cell re-simulates within 10 %.
 
-The Liberty comparison and the one-arc re-simulation come back with the first committed
-characterisation results (lib/char_<corner>.json): the characteriser exists
-(cellkit/char) but no run has finished yet (issue 5).
+* LEF and Verilog are regenerated from the cells and compared in full;
+* Liberty is regenerated from the committed raw results lib/char_<corner>.json (the writer
+  is deterministic), so a changed cell or a hand-edited table shows up here;
+* the re-simulation runs ONE arc per cell at one table point (middle slew, middle load) at
+  tt 1.20 V 27 C and at ss 1.08 V 125 C with the characterisation bench, and compares it
+  with the committed Liberty file's table; a copy with one delay table halved must fail.
 """
 from __future__ import annotations
 
+import json
 from pathlib import Path
 
+import pytest
+
 from cellkit import template
-from cellkit.views import lef, verilog
+from cellkit.char import resim, simulate
+from cellkit.views import lef, liberty, verilog
 
 REPO = Path(__file__).resolve().parents[1]
 LIB = REPO / "lib"
 NAME = template.LIBRARY_NAME
+CORNERS = [c[0] for c in template.CORNERS]
+RESIM_CORNERS = ["tt_1p20V_27C", "ss_1p08V_125C"]  # a typical and a slow corner
 
 
 def test_lef_equal() -> None:
@@ -23,3 +31,41 @@ def test_lef_equal() -> None:
 
 def test_verilog_equal() -> None:
     assert (LIB / f"{NAME}.v").read_text() == verilog.verilog_text()
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_liberty_equal(corner: str) -> None:
+    src = LIB / f"char_{corner}.json"
+    assert src.exists(), f"{src.name} is not committed: run make characterise"
+    want = liberty.liberty_text(json.loads(src.read_text()))
+    assert (LIB / f"{NAME}_{corner}.lib").read_text() == want, "regenerate: python -m cellkit.views"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_every_cell_characterised(corner: str) -> None:
+    char = json.loads((LIB / f"char_{corner}.json").read_text())
+    missing = [i.name for i in simulate.infos() if i.name not in char["cells"]]
+    assert not missing, f"not characterised at {corner}: {missing}"
+
+
+@pytest.fixture(scope="module", params=RESIM_CORNERS)
+def resim_run(request: pytest.FixtureRequest) -> tuple[str, list[resim.Point]]:
+    return request.param, resim.simulate_points(request.param)
+
+
+def test_one_arc_resimulates(resim_run: tuple[str, list[resim.Point]]) -> None:
+    corner, points = resim_run
+    char = json.loads((LIB / f"char_{corner}.json").read_text())
+    assert {p.cell for p in points} == {n for n, c in char["cells"].items() if c["arcs"]}
+    bad = resim.compare((LIB / f"{NAME}_{corner}.lib").read_text(), points)
+    assert not bad, "\n".join(bad)
+
+
+def test_halved_delay_caught(resim_run: tuple[str, list[resim.Point]]) -> None:
+    """Fault: one Liberty delay table halved -> the re-simulation check fails on that cell
+    (and only there)."""
+    corner, points = resim_run
+    text = (LIB / f"{NAME}_{corner}.lib").read_text()
+    victim = points[0].cell
+    bad = resim.compare(resim.halve_one_delay(text, victim), points)
+    assert bad and all(b.startswith(victim) for b in bad), bad

@@ -56,6 +56,34 @@ def _templates(cells: dict[str, Any]) -> dict[tuple[int, int], str]:
     return {s: f"{s[0]}x{s[1]}" for s in sorted(sizes)}
 
 
+def _constraint_groups(c: dict[str, Any] | None, pin: str) -> list[str]:
+    """setup/hold/recovery/removal timing groups and min_pulse_width on an input ``pin``,
+    from the flop's measured constraints (cellkit.char.constraints)."""
+    con = (c or {}).get("constraints")
+    if not con:
+        return []
+    L: list[str] = []
+    by_type: dict[tuple[str, str], list[tuple[str, list[list[float]]]]] = {}
+    for key, m in con["liberty"].items():
+        if key == "min_pulse_width" or m["pin"] != pin:
+            continue
+        by_type.setdefault((m["related_pin"], m["timing_type"]), []).append((m["table"], con[key]))
+    idx1 = _list(con["constrained_slews"], 1e9)
+    idx2 = _list(con["related_slews"], 1e9)
+    for (related, ttype), tables in sorted(by_type.items()):
+        L += ["      timing () {", f'        related_pin : "{related}";', f"        timing_type : {ttype};"]
+        for table, values in sorted(tables):
+            rows = ", \\\n".join(f'          "{_list(r, 1e9)}"' for r in values)
+            L += [f"        {table} (ctmpl_{len(values)}x{len(values[0])}) {{", f'          index_1 ("{idx1}");',
+                  f'          index_2 ("{idx2}");', "          values ( \\", rows + " );", "        }"]
+        L.append("      }")
+    mpw = con["min_pulse_width"]
+    for key, (mpin, attr) in con["liberty"]["min_pulse_width"].items():
+        if mpin == pin:  # NLDM pins take one value: the widest over the measured slews
+            L.append(f"      {attr} : {_f(max(mpw[key]), 1e9)};")
+    return L
+
+
 def is_level_shifter(c: dict[str, Any] | None) -> bool:
     """Inputs on VDDL and outputs on VDD: the split-level converter."""
     if not c:
@@ -114,6 +142,7 @@ def cell_text(name: str, cell_type: str, c: dict[str, Any] | None, geo: geometry
                       f"      rise_capacitance : {_f(rc, 1e12)};", f"      fall_capacitance : {_f(fc, 1e12)};"]
             if seq and pin == seq["clock"]:
                 L.append("      clock : true;")
+            L += _constraint_groups(c, pin)
             if ls:
                 L.append("      level_shifter_data_pin : true;")
         else:
@@ -177,6 +206,13 @@ def liberty_text(data: dict[str, Any]) -> str:
          f"  default_operating_conditions : {cn['name']};",
          f"  voltage_map (VDD, {cn['vdd']:g});", f"  voltage_map (VDDL, {cn['vddl']:g});",
          "  voltage_map (VSS, 0);"]
+    for n1, n2 in sorted({(len(v), len(v[0])) for c in cells.values() if c.get("constraints")
+                          for k, v in c["constraints"].items() if k in c["constraints"]["liberty"]
+                          and k != "min_pulse_width"}):
+        L += [f"  lu_table_template (ctmpl_{n1}x{n2}) {{", "    variable_1 : constrained_pin_transition;",
+              "    variable_2 : related_pin_transition;",
+              f'    index_1 ("{", ".join(str(i + 1) for i in range(n1))}");',
+              f'    index_2 ("{", ".join(str(i + 1) for i in range(n2))}");', "  }"]
     for (n1, n2), s in sizes.items():
         L += [f"  lu_table_template (tmpl_{s}) {{", "    variable_1 : input_net_transition;",
               "    variable_2 : total_output_net_capacitance;",
