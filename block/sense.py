@@ -55,6 +55,13 @@ TEMPS_TT = (-40, -20, 0, 27, 50, 75, 100, 125)
 TEMPS_CORNER = (-40, 27, 125)
 REF_EDGES = 5
 T_EN = 3e-9
+EXTRACTED = 0.5
+# numerics (issue 6): with ngspice's default step limit (tstop/4000 here) the counter flops
+# jumped to their other state on a step that spanned a slow converter edge, and stopped with
+# "timestep too small" at a flop node; reltol 1e-4 and a step limit of 1/STEPS_PER_PERIOD of
+# the expected ring period fixed both at 75-125 C
+RELTOL = 1e-4
+STEPS_PER_PERIOD = 400
 
 
 # ---------------------------------------------------------------- extraction
@@ -198,7 +205,9 @@ def vddl_start(corner: str, temp: float) -> float:
 def f_guess(corner: str, temp: float) -> float:
     d = json.loads((REPO / "sensor" / "design.json").read_text())["fits"]["tt"]
     f = math.exp(d["a"] + d["b"] / (temp + K0))
-    return f * {"tt": 1.0, "ss": 0.25, "ff": 3.0}.get(corner, 1.0)
+    # EXTRACTED: the routed block's wiring roughly halves the schematic frequency (measured
+    # 1.00 MHz against 2.0 MHz at tt 125 C), so the window is sized from the halved guess
+    return f * EXTRACTED * {"tt": 1.0, "ss": 0.25, "ff": 3.0}.get(corner, 1.0)
 
 
 def periods_wanted(f: float) -> int:
@@ -208,7 +217,8 @@ def periods_wanted(f: float) -> int:
 
 # ---------------------------------------------------------------- one point
 
-def deck(netlist: Path, corner: str, temp: float, tstop: float, data: str) -> str:
+def deck(netlist: Path, corner: str, temp: float, tstop: float, data: str,
+         tmax: float | None = None, extra: str = "") -> str:
     v0 = vddl_start(corner, temp)
     ref = ["0 1.2"]
     for k in range(REF_EDGES):
@@ -217,14 +227,14 @@ def deck(netlist: Path, corner: str, temp: float, tstop: float, data: str) -> st
     cnt = " ".join(f"v(RCNT_{i})" for i in range(BITS)) + " " + " ".join(f"v(FCNT_{i})" for i in range(BITS))
     tstep = tstop / 4000
     return (f"* {TOP} extracted, {corner} {temp} C\n" + spice.corner_includes(corner)
-            + f".include '{Path(netlist).resolve()}'\n.temp {temp}\n.options gmin=1e-18 method=gear\n"
+            + f".include '{Path(netlist).resolve()}'\n.temp {temp}\n.options gmin=1e-18 method=gear {extra}\n"
             f"Vdd VDD 0 {VDD}\nVss VSS 0 0\n"
             f"Ven EN 0 PWL(0 0 {T_EN:.3g} 0 {T_EN + 0.1e-9:.4g} {VDD})\n"
             f"Vrst RESET_B 0 PWL(0 0 2n 0 2.1n {VDD})\n"
             f"Vref REFCLK 0 PWL({' '.join(ref)})\n"
             f".ic v(VDDL)={v0:.4f}\n"
             ".control\nset wr_singlescale\nset wr_vecnames\n"
-            f"tran {tstep:.4g} {tstop:.4g}\n"
+            f"tran {tstep:.4g} {tstop:.4g}" + (f" 0 {tmax:.4g}" if tmax else "") + "\n"
             f"wrdata {data} v(VDDL) v(RINGA) v(RINGCLK) i(Vdd) {cnt}\n"
             "echo done_ok = 1\n.endc\n.end\n")
 
@@ -314,7 +324,8 @@ def run_point(netlist: Path, corner: str, temp: float, periods: int | None = Non
         d = spice.run_dir(name)
         err = None
         try:
-            spice.run_deck(deck(netlist, corner, temp, tstop, "wave.txt"), name, timeout=3000)
+            spice.run_deck(deck(netlist, corner, temp, tstop, "wave.txt", tmax=1 / f0 / STEPS_PER_PERIOD,
+                                extra=f"reltol={RELTOL}"), name, timeout=3000)
         except spice.SpiceError as e:  # recorded with the point, never dropped
             err = str(e).splitlines()[-3:]
         res = analyse(d / "wave.txt") if (d / "wave.txt").exists() else {"f_hz": math.nan, "ring_rises": 0}

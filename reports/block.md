@@ -57,7 +57,8 @@ swapped fails LVS (the check is not vacuous).
 
 ## Open
 
-- **lsconv**: its LEF view cannot be written yet (`cellkit.views.geometry`: "Metal1 pin shape ...
+- **lsconv**: (update, issue 6 follow-up: the sensor rebuilt today takes the real `lhc_lsconv_1`,
+  summary notes empty; the paragraph below is the earlier state.) Its LEF view could not be written (`cellkit.views.geometry`: "Metal1 pin shape ...
   has labels []" for lhc_lsconv_1 and lhc_lsconv_1_hv). Until it can, the sensor uses
   `lhc_inv_1_vdd` as a marked STAND-IN converter (summary `notes`), and the every-cell block
   lacks both converters (`test_everycell_uses_every_row_cell` fails on purpose). The flow
@@ -104,26 +105,59 @@ Measured so far (tt; partial, the machine ran at load 40-50):
 ss 125 C (VDD 1.2 V): 3.84e5 Hz over 4 periods, VDDL 0.487 -> 0.474 V, RINGCLK 1 fall, RCNT 12,
 FCNT 5, P 5.9e-8 W. ff and the remaining points were not reached in the time available.
 
-Findings (each is a defect of the block as extracted, not of the measurement):
+Findings of the first run (above) and what they turned out to be (issue 6 follow-up, tt):
 
-1. **Converter**: `lhc_lsconv_1` follows the ring's first falling edge (RINGCLK 1.2 -> 0 V) and
-   never rises again, although its input RINGA swings 0 -> 0.45 V at 1 MHz (125 C) and 0.41 V
-   (100 C) for 11 periods. So the ring counter receives one clock edge. Owner: sensor/converter.
-2. **Counter flops**: with their clock held still for long (RINGCLK low; REFCLK high at
-   -40 C for seconds) the `lhc_dfrn_1` chains change state with no clock edge: RCNT reads 3, 8,
-   15 after 0-1 edges, FCNT went 5 -> 53 at -40 C over 18 s, and ngspice stops with
-   "timestep too small" at a ring-counter flop's D node at 27 and 50 C. The reference
-   counter is right (5) right after its 5 edges. Owner: bench/dfrn.
-3. **VDDL at -40 C**: started at 0.247 V, VDDL fell to 0.100 V and the ring stopped: in the
-   block something on VDDL (the converter's lv input stack, extracted junctions/wiring) leaks
-   more than the header's 47 fA at -40 C (reports/header.md). At 100-125 C VDDL settles
-   14-15 mV below the schematic equilibrium.
-4. Extracted ring frequency at 125 C is 1.01 MHz (schematic 2.24 MHz), at 100 C 268 kHz
-   (schematic 622 kHz): the extracted wiring roughly halves it.
+1. **Converter stuck after its first fall: stale build, fixed by rebuilding.** The extracted
+   GDS (07:34) predates the converter resize of 190e497 (07:59). Rebuilt from the current
+   cells (`python -m block.run sensor --no-check`, 484.3 x 221.8 um, 0 router violations, notes
+   empty: the real `lhc_lsconv_1`): RINGCLK now falls once per ring period, full swing
+   (1.2 -> 0 V) at 75, 100 and 125 C.
+2. **Counter flops: numerics fixed in part; a real defect remains at 75-100 C.** With
+   ngspice's default step limit (tstop/4000, 250 ns at 27 C) the flops jumped state on a step
+   that spanned a converter edge. `block.sense` now uses reltol 1e-4 and a step limit of 1/400
+   of the expected ring period (expected period from the schematic fit x 0.5, the measured
+   extraction factor). With that, 125 C counts exactly (7 edges, RCNT 1..7). At 100 C the ring
+   counter still takes spurious toggles at converter transitions (RCNT_1 flips with its clock
+   RCNT_0 still; bit 0 toggles on a RINGCLK *rise*), and I(VDD) spikes to 0.1-0.35 mA at those
+   instants. At 50 and 75 C ngspice stops "timestep too small" at the same node every time:
+   the master-NAND output of the ring-counter flop clocked by RCNT_2, which is not switching
+   then; gmin 1e-12/1e-15 instead of 1e-18 changed nothing (same stop time). The converter
+   output edge at 75 C is slow (~80 ns, the leakage-limited Z node through only two inverters):
+   a slow clock edge on a toggle flop (D = QN) is a race-through candidate, but the failing
+   flop's own clock is still, so the cause is NOT found. Not tried for lack of time: a VDD
+   buffer (lhc_buf_2) between converter and counter to sharpen the edge; the extracted flop
+   alone at a slow clock edge (bench/dfrn).
+3. **VDDL at -40 C: the lv converter input leaks more than the header supplies.** DC check on
+   the extracted block (`.op`, VDDL forced at the header equilibrium, each VDDL device on its
+   own 0 V probe, EN = 0): at -40 C / 0.247 V the header supplies 47 fA; the converter's input
+   PMOS stack (lv, W 0.3 um, bulk VDDL) takes 72 fA (through its gate into RINGA: thin-oxide
+   gate current, which hardly falls with temperature) and the ring stage driving RINGA 22 fA,
+   which ends in the converter's lv NMOS gates on RINGA. Static load is 2x the supply; with
+   VDDL free the operating point settles at 0.107 V (ring stopped). Same check at other
+   temperatures (load / header): -30 C 0.12 / 0.16 pA (break-even), -20 C 0.27 / 0.51 pA,
+   27 C 3.4 / 47 pA, 125 C 0.33 / 30 nA. So the block works on VDDL from about -20 C up; -40 C
+   cannot be reached with an lv (thin-oxide) converter input. A fix needs thick-oxide (hv)
+   devices on every gate that VDDL or RINGA drives in the converter (the cdl notes an hv input
+   inverter left AB at ~40 mV, failing ss -40 C), or a header with ~3x more current at -40 C
+   (which moves the whole sensor design). Not done here.
+4. Extracted ring frequency is about half the schematic one (wiring): 0.96 MHz at 125 C
+   (schematic 2.0), 253 kHz at 100 C (0.60).
 
-Not yet measured (blocked by 1-3 or not run for time): 8 tt temperatures, ss/ff at -40/27/125,
-the fit a, b and residual (`block.sense` computes them: least squares of ln f on 1/T,
-residual b/(ln f - a) - T per point), power at 27 C, conversion time.
+Measured after the rebuild (tt, VDD 1.2 V, 4 expected periods, machine load 35-55):
+
+| T (C) | f ring (Hz) | periods | VDDL start -> last period (V) | RINGCLK falls | RCNT read after each fall | FCNT | P (W) | sim |
+|---|---|---|---|---|---|---|---|---|
+| 125 | 9.61e5 | 6 rises | 0.464 -> 0.444 | 7 | 1,2,3,4,5,6,7 (exact) | 5 | 2.9e-6 | 95 s |
+| 100 | 2.53e5 | 5 rises | 0.423 -> 0.405 | 6 | 3,3,4,5,6,7 (spurious +2) | 5 | 1.9e-6 | 150 s |
+| 75 | - | 1 | 0.389 -> 0.377 | 1 | 1 | 5 | - | stops at 15 us, timestep too small |
+| 50 | - | 0 | 0.357 -> 0.353 | 0 | - | 5 | - | stops at 28 us, same node |
+| 27 | - | 1 | 0.329 -> 0.317 | 1 | 1, then 5 on a RINGCLK rise | 5 | - | 0.6 ms, 150 s (tmax tstop/5000) |
+
+Power: 1.9-2.9 uW at 100-125 C is the converter's crowbar on the ring's slow edges (the ring
+itself draws tens of nW there); at 27 C the static draw is 7.2 nW (I(VDD) 6.0 nA between
+edges, VDD 1.2 V), the edge crowbar on top was not measured over a full period. The fit
+T = b/(ln f - a), its residual and the conversion time need >= 3 counted temperatures: not
+available yet (two frequencies, 100 and 125 C, rising).
 
 **Area and OpenFASOC** (reference doc section 8, sky130 tempsense generator): our die is
 478.1 x 221.8 um = 0.106 mm^2, dominated by the 427 um wide header (2 x 500 hv fingers of
@@ -132,8 +166,8 @@ OpenSTA power 0.94 nW (leakage estimate), a 24-bit output and T proportional to
 b/(ln d_out - a); its example spec runs -20..100 C. Our schematic header + ring draw 57 pW at
 27 C tt (reports/header.md); the block's 27 C power after extraction is not measured yet.
 
-`tests/test_block.py::test_sensed_*` runs the reduced version (extraction, tt at -40, 27,
-125 C, 3 periods, one attempt each) and asserts an oscillating, monotonic ring, the counters'
-counts and a fit residual under 3 K: they fail today on findings 1-3. Its run time is not
-yet measured (the first run was stopped at the time limit, still simulating -40 C, over 8 min
-at load 40-50): a stalled cold point needs a shorter stop time before this fits CI.
+`tests/test_block.py::test_sensed_*` runs tt at 75, 100, 125 C (4 expected periods, one
+attempt, 3 ngspice in parallel). `test_sensed_hot_point_converts_and_counts` (125 C: full-swing
+converter edges, exact RCNT, VDDL within 25 mV) passes; the strict checks over all three points
+(oscillating and monotonic, counters exact, fit residual < 3 K) fail today on 75 C (ngspice stop)
+and 100 C (spurious counts): open defects, not waived. Run time: see the end of this file.
