@@ -116,7 +116,8 @@ Findings of the first run (above) and what they turned out to be (issue 6 follow
    ngspice's default step limit (tstop/4000, 250 ns at 27 C) the flops jumped state on a step
    that spanned a converter edge. `block.sense` now uses reltol 1e-4 and a step limit of 1/400
    of the expected ring period (expected period from the schematic fit x 0.5, the measured
-   extraction factor). With that, 125 C counts exactly (7 edges, RCNT 1..7). At 100 C the ring
+   extraction factor). With that, one 125 C run counted exactly (7 edges, RCNT 1..7), but the test run below with a
+   shorter window had one spurious toggle at 125 C too. At 100 C the ring
    counter still takes spurious toggles at converter transitions (RCNT_1 flips with its clock
    RCNT_0 still; bit 0 toggles on a RINGCLK *rise*), and I(VDD) spikes to 0.1-0.35 mA at those
    instants. At 50 and 75 C ngspice stops "timestep too small" at the same node every time:
@@ -167,7 +168,20 @@ b/(ln d_out - a); its example spec runs -20..100 C. Our schematic header + ring 
 27 C tt (reports/header.md); the block's 27 C power after extraction is not measured yet.
 
 `tests/test_block.py::test_sensed_*` runs tt at 75, 100, 125 C (4 expected periods, one
-attempt, 3 ngspice in parallel). `test_sensed_hot_point_converts_and_counts` (125 C: full-swing
-converter edges, exact RCNT, VDDL within 25 mV) passes; the strict checks over all three points
-(oscillating and monotonic, counters exact, fit residual < 3 K) fail today on 75 C (ngspice stop)
-and 100 C (spurious counts): open defects, not waived. Run time: see the end of this file.
+attempt, 3 ngspice in parallel). Measured run (this machine, load ~50): **3 min 14 s wall,
+571 s CPU** (extraction 33 s, then the three points 143-156 s each in parallel); on 2 free
+cores expect about 5 min. Result of that run:
+
+| T (C) | f (Hz) | rises | RINGCLK falls | RCNT errors (edge, read) | VDDL end (V) | ngspice |
+|---|---|---|---|---|---|---|
+| 75 | 5.56e4 | 5 | 5 | (2,3) (3,8) (4,9) (5,10) | 0.369 | ok |
+| 100 | 2.54e5 | 5 | 5 | yes (RCNT 21 at end) | 0.405 | stopped (timestep too small) |
+| 125 | 9.64e5 | 6 | 7 | (4,5) (5,6) (6,7) (7,8): one spurious toggle | 0.438 | ok |
+
+Passed: ring oscillates with frequency rising 75 -> 100 -> 125 C; fit over these 3 points
+a = 33.65, b = -7910 K, residual <= 0.03 K (3 points, 2 parameters: this says little; the
+8-point residual is still to be measured). Failed (open defects, not waived): the ring counter
+takes spurious toggles at every temperature, and at 125 C this time too (the earlier 125 C run
+with a different window counted 1..7 exactly), so the counter failure depends on where the
+time steps fall: a marginal circuit or a numerical one, not settled. The 75 C point ran this
+time and stopped in the earlier run (window 4 vs 6.5 periods): same instability.
