@@ -219,7 +219,7 @@ def osc_point(hdr_sub: str, ring_sub: str, corner: str, temp: float, vdd: float,
         wr = "osc.dat"
         deck = tran_deck(hdr_sub, ring_sub, corner, temp, vdd, tstop, wr, conv_sub, conv_vddl_node, vpre)
         try:
-            spice.run_deck(deck, name, timeout=900)
+            spice.run_deck(deck, name, timeout=300)
         except spice.SpiceError as e:
             return OscResult(False, note=str(e).splitlines()[0])
         names = ["v(rout)", "v(vddl)", "i(vdd)"] + (["v(cout)", "i(vddc)"] if conv_sub else [])
@@ -292,7 +292,7 @@ def ring_point(ring_sub: str, corner: str, temp: float, v: float, name: str, f_g
     for _ in range(tries):
         try:
             spice.run_deck(ring_fixed_deck(ring_sub, corner, temp, v, tstop, "osc.dat", conv_sub, vdd),
-                           name, timeout=900)
+                           name, timeout=300)
         except spice.SpiceError as e:
             return OscResult(False, note=str(e).splitlines()[0])
         path = spice.run_dir(name) / "osc.dat"

@@ -21,8 +21,14 @@ from cellkit.views import lef, liberty, verilog
 REPO = Path(__file__).resolve().parents[1]
 LIB = REPO / "lib"
 NAME = template.LIBRARY_NAME
-CORNERS = [c[0] for c in template.CORNERS]
+# the corners whose characterisation results are committed (make characterise); the README
+# lists them, and the typical and slow corners below must be among them
+CORNERS = [c[0] for c in template.CORNERS if (LIB / f"char_{c[0]}.json").exists()]
 RESIM_CORNERS = ["tt_1p20V_27C", "ss_1p08V_125C"]  # a typical and a slow corner
+
+
+def test_typical_and_slow_characterised() -> None:
+    assert set(RESIM_CORNERS) <= set(CORNERS), f"committed corners: {CORNERS}"
 
 
 def test_lef_equal() -> None:
