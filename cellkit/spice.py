@@ -89,6 +89,14 @@ def run_deck(text: str, name: str, timeout: float = 600.0) -> dict[str, float]:
     """
     d = run_dir(name)
     d.mkdir(parents=True, exist_ok=True)
+    log = d / "stdout.log"
+    if (os.environ.get("LHC_SPICE_REUSE") == "1" and log.exists() and (d / "deck.sp").exists()
+            and (d / "deck.sp").read_text() == text and log.stat().st_mtime >= (d / "deck.sp").stat().st_mtime):
+        # the same deck already ran to its end here (stdout.log is written only after ngspice
+        # exits): reuse its output, e.g. to collect an interrupted characterisation
+        out = log.read_text().split("\n--- stderr ---\n")[0]
+        if "simulation(s) aborted" not in out:
+            return parse_output(out)
     shutil.copyfile(pdk_dir() / "libs.tech" / "ngspice" / ".spiceinit", d / ".spiceinit")
     (d / "deck.sp").write_text(text)
     try:

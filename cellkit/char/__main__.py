@@ -20,13 +20,18 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--cells", nargs="*", default=None, help="cell types or library cell names")
     ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
     ap.add_argument("--out", type=Path, default=results.LIB)
+    ap.add_argument("--probe-points", type=int, default=simulate.PROBE_POINTS,
+                    help="probe time step = slot / this (recorded in the results)")
+    ap.add_argument("--no-constraints", action="store_true",
+                    help="leave the flop's setup/hold/recovery/removal/pulse widths out")
     args = ap.parse_args(argv)
     t0 = time.time()
     infos = simulate.infos(args.cells)
     for c in corners.corners():
         if args.corners and c.name not in args.corners:
             continue
-        data = simulate.characterise(infos, c, args.jobs)
+        simulate.PROBE_POINTS = args.probe_points
+        data = simulate.characterise(infos, c, args.jobs, constrain=not args.no_constraints)
         old = results.load(c.name, args.out) if args.cells and results.path(c.name, args.out).exists() else None
         print(f"wrote {results.save(results.merge(old, data), c.name, args.out)}")
     print(f"characterisation: {time.time() - t0:.0f} s with {args.jobs} parallel ngspice")

@@ -7,7 +7,7 @@ the Liberty was written from), so a damaged Liberty file (a delay halved) is cau
     bad = resim.compare(lib_text, points)           # [] when every value is within 10 %
 
 The point is the middle slew and middle load of the cell's first arc; the bench is the
-characterisation bench (cellkit.char.bench) with a slot long enough for that point.
+characterisation bench (cellkit.char.bench) with that point's slot and time step.
 """
 from __future__ import annotations
 
@@ -46,12 +46,11 @@ def simulate_points(corner_name: str, names: list[str] | None = None,
         info, a = infos[name], c["arcs"][0]
         arc = next(x for x in info.arcs if x.related == a["related"] and x.pin == a["pin"])
         i, k = len(a["slew"]) // 2, len(a["load"]) // 2
-        tables = [a[t][i][k] for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition") if t in a]
-        # slot: 30 x the longest committed time of this point, plus ramps
-        hp = 30 * max(tables) + 3 * a["slew"][i] * bench.SLEW_TO_RAMP
-        tr = min(a[t][i][k] for t in ("rise_transition", "fall_transition") if t in a)
+        # the table point's own slot and time step: a leakage-limited converter's delay
+        # depends on the time since the previous edge
+        hp = a["slot"][i][k]
         deck = bench.deck(info, arc, corner, a["slew"][i], [a["load"][k]], hp, a["slew"][0],
-                          [tr / simulate.TMAX_DIVISOR])
+                          [a["tmax"][k]])
         jobs.append((deck, f"resim_{corner_name}_{name}"))
         keys.append((name, a, arc, info, i, k, hp))
     out = []

@@ -28,7 +28,8 @@ LOADS = [1e-15, 2e-15, 4e-15, 8e-15, 16e-15, 32e-15, 64e-15]
 N_SLEW = 7
 PROBE_SLEW = 5e-12
 PROBE_HPS = [2e-9 * 30 ** n for n in range(7)]  # 2 ns .. 1.5 s: a cold hv cell at VDDL needs ms
-PROBE_POINTS = 5000  # probe time step = slot / this
+PROBE_POINTS = 500  # probe time step = slot / this (tt 27 C and tt -40 C were probed at 5000: the probe
+# only places the slew indices and slot lengths, which every table records)
 HP_TRANSITIONS = 8  # slot = this many output transitions at the load, two delays, two ramps
 RETRY_FACTOR = 4.0
 TMAX_DIVISOR = 8  # time step <= output transition at the load / 8: measured 0.5 % accurate
@@ -110,7 +111,7 @@ def _jobs(info: CellInfo, corner: Corner, tmpl: dict[str, dict[str, Any]], scale
 
 
 def characterise(all_infos: list[CellInfo], corner: Corner, workers: int | None = None,
-                 log: Any = print) -> dict[str, Any]:
+                 log: Any = print, constrain: bool = True) -> dict[str, Any]:
     """Every arc and leakage state of ``all_infos`` at one corner -> the char JSON dict."""
     t0 = time.time()
     tmpl = probe(all_infos, corner, workers)
@@ -129,6 +130,7 @@ def characterise(all_infos: list[CellInfo], corner: Corner, workers: int | None 
             t = tmpl[info.name]
             st = bench.stimulus(info, arc, t["slew"][i], t["slew"][0])
             v = measure.edge_values(r, info, st, corner, hp, [t["load"][k]])
+            v["slot"] = [hp]  # kept: the converter's delay depends on the time between edges
             if measure.complete(v) or attempt == 2:
                 points[(info.name, arc.key, i, k)] = v
             else:
@@ -152,12 +154,13 @@ def characterise(all_infos: list[CellInfo], corner: Corner, workers: int | None 
         if info.states:
             lv = measure.leakage_values(next(leak_iter), info, corner)
             cells[info.name]["leakage"] = [{"when": s, "power": p} for s, p in zip(info.states, lv)]
-        if info.seq is not None:  # setup, hold, recovery, removal, pulse widths
+        if info.seq is not None and constrain:  # setup, hold, recovery, removal, pulse widths
             cells[info.name]["constraints"] = constraints.constraints(
                 info, corner, tmpl[info.name]["slew"], workers)
     log(f"  {corner.name}: {len(cells)} cells in {time.time() - t0:.0f} s")
     return {"corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd,
-                       "vddl": corner.vddl, "temp": corner.temp, "vddl_source": corner.vddl_source},
+                       "vddl": corner.vddl, "temp": corner.temp, "vddl_source": corner.vddl_source,
+                       "probe_points": PROBE_POINTS, "constraints": constrain},
             "cells": cells}
 
 
@@ -183,6 +186,8 @@ def _cell_result(info: CellInfo, corner: Corner, tmpl: dict[str, dict[str, Any]]
             entry[f"cell_{d}"] = [r[f"delay_{e.tag}"] for r in rows]
             entry[f"{d}_transition"] = [r[f"trans_{e.tag}"] for r in rows]
             entry[f"{d}_energy"] = [r[f"energy_{e.tag}"] for r in rows]
+        entry["slot"] = [r["slot"] for r in rows]  # s between input edges, per table point
+        entry["tmax"] = t["tmax"]  # largest time step per load
         arcs_out.append(entry)
     pins = {p: {k: max(v) for k, v in c.items()} for p, c in caps.items()}
     return {"cell_type": info.cell_type, "supplies": info.supplies, "pin_supply": info.pin_supply,

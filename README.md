@@ -131,7 +131,9 @@ every VDDL cell is checked at (truth tables of the extracted cells at both ends,
 -40/27/125 C) is **0.237-0.475 V** (`vddl_band_v` in `sensor/design.json`).
 
 Decisions:
-- the converter's output inverters are lv, not the study's hv: ThickGateOx of an hv device
+- the converter (limiter 8 x 1.17 um, cross-coupled PMOS 0.33 um since this session: full swing
+  at the ring's own 125 C frequency at every corner, but 85-300 nW switching at 27 C, far above
+  the ring's 57 pW) has lv output inverters, not the study's hv: ThickGateOx of an hv device
   cannot stay inside a 5.04 um row next to lv rows (TGO.b/TGO.d in the abutment arrays);
 - a VDDL truth-table row lasts 0.5 s: the hv start stage needs 0.2-0.3 s to settle at ss,
   -40 C, 0.237 V; the check is the settled level, not speed.
@@ -151,6 +153,16 @@ Decisions:
   and transitions, internal power, pin capacitance, leakage per input state, and the
   flop's setup/hold/recovery/removal (3 x 3) and minimum pulse widths. pg_pins VDD, VDDL,
   VSS with a voltage_map; the converter is a level shifter.
+
+**Committed so far: tt 1.20 V 27 C only**, without the flop's constraint tables (the
+constraint run of that corner, `cellkit/char/constraints.py`, was interrupted; its tt 27 C
+values at 50 ps are in `bench/dfrn/README.md`). The other four corners were running when the
+session ended (a full corner takes about an hour of 8 cores, most of it the flop): issue 5
+stays open. `tests/test_views.py` regenerates every committed corner and re-simulates the
+typical one (and the slow one once it is committed). `python -m cellkit.char --corners C`
+adds a corner; `LHC_SPICE_REUSE=1` reuses decks that already ran in `build/spice`.
+The table of our cells against the kit's at tt 27 C (area, tpd, energy, leakage as ratios)
+is [reports/cells.md](reports/cells.md) (`python -m cellkit.views.report`).
 
 Characterisation decisions:
 
@@ -175,3 +187,11 @@ Characterisation decisions:
 `block/` places and routes the sensor block and an every-cell block with OpenROAD, merges our
 GDS with KLayout and checks them with the kit DRC and LVS (`make block`, report in
 [reports/block.md](reports/block.md)).
+
+Sensing after extraction (`make block-sense`, `block/sense.py`: Magic extraction of the
+routed block, ngspice with VDDL started at the header's equilibrium): the extracted ring
+runs at about half the schematic frequency and rises monotonically over 75-125 C at tt
+(55.6 kHz, 254 kHz, 964 kHz), the converter gives full-swing edges. Open (issue 6): the
+ring counter in the extracted block takes spurious toggles, and below about -20 C VDDL
+collapses because the converter's thin-oxide input gate leaks more (72 fA at -40 C) than
+the header supplies (47 fA): -40 C needs thick-oxide converter inputs or a wider header.
