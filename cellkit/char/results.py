@@ -2,12 +2,13 @@
 
 Layout::
 
-    {"corner": {...}, "templates": {supply: {"slew": [s], "load": [F], "hp": s}},
+    {"corner": {..., "probe_points", "constraints": bool},
      "cells": {name: {"cell_type", "supplies", "pin_supply", "inputs", "outputs",
                       "pins": {pin: {"rise_capacitance": F, "fall_capacitance": F}},
                       "arcs": [{"related", "pin", "kind", "sense", "when", "template",
                                 "cell_rise"|"cell_fall"|"rise_transition"|"fall_transition":
                                     7x7 [slew][load] in s, "rise_energy"|"fall_energy": J,
+                                "slot": 7x7 s between input edges, "tmax": per load, s,
                                 "related_rise_energy"...}],
                       "leakage": [{"when": {pin: 0|1}, "power": W}],
                       "seq": {...} or null}}}

@@ -28,8 +28,8 @@ LOADS = [1e-15, 2e-15, 4e-15, 8e-15, 16e-15, 32e-15, 64e-15]
 N_SLEW = 7
 PROBE_SLEW = 5e-12
 PROBE_HPS = [2e-9 * 30 ** n for n in range(7)]  # 2 ns .. 1.5 s: a cold hv cell at VDDL needs ms
-PROBE_POINTS = 500  # probe time step = slot / this (tt 27 C and tt -40 C were probed at 5000: the probe
-# only places the slew indices and slot lengths, which every table records)
+PROBE_POINTS = 500  # probe time step = slot / this; each result records its own (the committed
+# tt 27 C was probed at 5000). The probe only places the slews and slots, which every table records.
 HP_TRANSITIONS = 8  # slot = this many output transitions at the load, two delays, two ramps
 RETRY_FACTOR = 4.0
 TMAX_DIVISOR = 8  # time step <= output transition at the load / 8: measured 0.5 % accurate
