@@ -23,9 +23,9 @@ all: cells views
 cells: $(VENV)/.done
 	$(PY) -m cellkit.build --library -o build/gds/leakheader_cellkit.gds
 
-# LEF, Verilog and Liberty (from the committed characterisation results) into build/views
+# LEF, Verilog and Liberty (from the committed characterisation results in lib/) into build/views
 views: $(VENV)/.done
-	$(PY) -m cellkit.views --out build/views
+	$(PY) -m cellkit.views --out build/views --char lib
 
 views-check: $(VENV)/.done
 	$(PY) -m cellkit.views --check
