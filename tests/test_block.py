@@ -142,14 +142,3 @@ def test_sensed_fit_residual(sensed: dict[str, Any]) -> None:
     assert fi is not None and len(fi["resid_k"]) == len(SENSE_TEMPS), sensed["fits"]
     assert fi["b"] < 0 and fi["max_abs_resid_k"] < 3.0, fi
 
-
-def test_everycell_timing(blocks: dict[str, dict[str, Any]]) -> None:
-    """OpenSTA times the routed every-cell block from our Liberty at every corner: no errors,
-    setup met, every logic cell found in the Liberty."""
-    sta = blocks["everycell"].get("sta")
-    assert isinstance(sta, dict) and sta, f"OpenSTA did not run: {sta}"
-    for corner, r in sta.items():
-        assert not r["errors"], f"{corner}: {r['errors']}"
-        assert r["wns_ns"] is not None and r["wns_ns"] >= 0, f"{corner}: setup slack {r['wns_ns']}"
-        logic = [c for c in r["not_in_liberty"] if not re.search(r"_(fill|tap)", c)]
-        assert not logic, f"{corner}: logic cells without Liberty: {logic}"

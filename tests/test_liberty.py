@@ -93,7 +93,7 @@ set_input_delay 0.1 -clock clk [delete_from_list [all_inputs] [get_ports clk]]
 set_output_delay 0.1 -clock clk [all_outputs]
 set_load 0.004 [all_outputs]
 report_checks -path_delay max -digits 4
-report_checks -path_delay max -from [get_ports in0] -digits 4""")
+report_checks -path_delay max -unconstrained -from [get_ports in0] -digits 4""")
     bad = [l for l in out.splitlines() if re.search(r"warning|error", l, re.I)]
     assert not bad, "\n".join(bad)
     assert "slack (MET)" in out, out
