@@ -111,17 +111,21 @@ def _cross(direction: str) -> str:
     return "RISE=1" if direction == "rise" else "FALL=1"
 
 
+def deck_head(info: CellInfo, corner: Corner, title: str) -> list[str]:
+    """Title, corner models, temperature, the cell's netlist and its supply sources."""
+    lines = [f"* {info.name} {title} corner={corner.name}",
+             spice.corner_includes(corner.process).rstrip(), f".temp {corner.temp:g}",
+             info.netlist.rstrip()]
+    return lines + [f"V{net} {net} 0 {corner.supply(net):g}" for net in info.supplies]
+
+
 def deck(info: CellInfo, arc: Arc, corner: Corner, slew: float, loads: list[float],
          hp: float, fast: float, tmax: list[float] | None = None) -> str:
     """``tmax``: largest time step per load; a fraction of the fastest edge, since .meas interpolates
     linearly between time points (coarser steps made 20-80 % times up to 25 % long)."""
     st = stimulus(info, arc, slew, fast)
     tstop = st.slots * hp
-    lines = [f"* {info.name} {arc.key} slew={slew:.4g} corner={corner.name}",
-             spice.corner_includes(corner.process).rstrip(), f".temp {corner.temp:g}",
-             info.netlist.rstrip()]
-    for net in info.supplies:
-        lines.append(f"V{net} {net} 0 {corner.supply(net):g}")
+    lines = deck_head(info, corner, f"{arc.key} slew={slew:.4g}")
     for pin in info.inputs:
         v = corner.supply(info.pin_supply[pin])
         evs = [e for e in st.events if e.pin == pin]

@@ -78,7 +78,7 @@ from dataclasses import dataclass
 
 from .. import spice
 from .arcs import CellInfo
-from .bench import SLEW_TO_RAMP
+from .bench import SLEW_TO_RAMP, deck_head
 from .corners import Corner
 
 CRITERION = ("smallest 50%-50% offset at which Q reaches its correct value (beyond 80/20 % "
@@ -215,11 +215,7 @@ def _deck(info: CellInfo, corner: Corner, case: Case, x: float, load: float) -> 
     tstop = edge + max(x, 0.0) + WINDOW
     src = {s["clock"]: waves["clk"], s["data"]: waves["d"], s["reset"]: waves["rst"]}
     act = 0 if s["edge"] == "fall" else 1
-    lines = [f"* {info.name} {case} x={x:.4g} corner={corner.name}",
-             spice.corner_includes(corner.process).rstrip(), f".temp {corner.temp:g}",
-             info.netlist.rstrip()]
-    for net in info.supplies:
-        lines.append(f"V{net} {net} 0 {corner.supply(net):g}")
+    lines = deck_head(info, corner, f"{case} x={x:.4g}")
     for pin in info.inputs:
         w = src.get(pin)
         lines.append(f"Vin_{pin} {pin} 0 " + (w.pwl(tstop) if w else "0"))
