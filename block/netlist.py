@@ -191,8 +191,9 @@ def sensor(lib: dict[str, LibCell]) -> Block:
 
 
 def everycell(lib: dict[str, LibCell]) -> Block:
-    """Every row cell once. Logic cells form two chains (VDDL row, VDD area) so each output
-    drives something; leftover inputs are block inputs, every output is also a pin."""
+    """Every row cell once. Logic cells form two chains (VDDL row into the converter, and the
+    VDD area) so each output drives something; leftover inputs are block inputs, every
+    output is also a pin."""
     b = Block("lhc_everycell", vddl_pin=True)
     n_in = 0
 
@@ -239,6 +240,11 @@ def everycell(lib: dict[str, LibCell]) -> Block:
                 b.vddl_row.append(iname)
         if domain == "VDDL":
             vddl_out, prev = prev, None
+        elif domain == "SPLIT":
+            # the converter's output is a pin of its own: at -40 C its edge takes 40-200 ns
+            # (leakage-limited, lib/char_*), far beyond the 1.2 V cells' slew tables, and
+            # OpenSTA would carry that extrapolated slew into every 1.2 V path after it
+            prev = None
     b.vdd_fill = [c.name for c in lib.values() if c.cell_type == "fill" and c.domain == "VDD"]
     return b
 

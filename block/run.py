@@ -129,9 +129,27 @@ def liberty_files() -> list[Path]:
     return fresh or sorted((REPO / "lib").glob(f"{template.LIBRARY_NAME}_*.lib"))
 
 
+def vddl_ports(b: netlist.Block) -> list[str]:
+    """Block ports in the VDDL domain: inputs into a VDDL cell or a converter's input, outputs
+    of a VDDL cell. The sensor's VDDL logic is a free-running ring with no clock of its own,
+    so these ports are timed unconstrained (block/sta.tcl), not against the 1.2 V clock."""
+    ports = set(b.inputs) | set(b.outputs)
+    out = set()
+    for i in b.insts:
+        for pin, net in i.conns.items():
+            if net not in ports:
+                continue
+            d = i.cell.pins.get(pin)
+            if i.cell.domain == "VDDL" or (i.cell.domain == "SPLIT" and d == "input"):
+                out.add(net)
+    return sorted(out)
+
+
 def timing(out: Path, b: netlist.Block) -> dict[str, Any]:
     """OpenSTA per corner on the block netlist. Instances whose cell has no Liberty cell
-    (fills, taps) are left out of the timing netlist and listed."""
+    (fills, taps) are left out of the timing netlist and listed. 1.2 V ports are timed
+    against a 20 ns clock (wns/whs); VDDL-domain ports unconstrained, their longest path
+    reported (vddl_max_ns)."""
     libs = liberty_files()
     if not libs:
         return {"sta": "skipped: no Liberty yet"}
@@ -147,16 +165,18 @@ def timing(out: Path, b: netlist.Block) -> dict[str, Any]:
         corner = lib.stem[len(template.LIBRARY_NAME) + 1:]
         log = out / f"sta_{corner}.log"
         env = dict(os.environ, STA_LIB=str(lib), STA_VERILOG=str(v), STA_TOP=b.name,
-                   STA_CLOCK_PINS=" ".join(clocks))
+                   STA_CLOCK_PINS=" ".join(clocks), STA_VDDL_PORTS=" ".join(vddl_ports(timed)))
         with log.open("w") as fh:
             subprocess.run([STA, "-exit", "-no_init", str(REPO / "block" / "sta.tcl")],
                            stdout=fh, stderr=subprocess.STDOUT, env=env, cwd=out)
         text = log.read_text(errors="replace")
         wns = re.search(r"LHC_STA_WNS (\S+)", text)
         whs = re.search(r"LHC_STA_WHS (\S+)", text)
+        vmax = re.search(r"LHC_STA_VDDL_MAX (\S+)", text)
         errors = re.findall(r"^Error.*$", text, re.M)
         res[corner] = {"wns_ns": float(wns.group(1)) if wns else None,
                        "whs_ns": float(whs.group(1)) if whs else None,
+                       "vddl_max_ns": float(vmax.group(1)) if vmax else None,
                        "not_in_liberty": dropped, "errors": errors[:5]}
     return {"sta": res}
 

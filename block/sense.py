@@ -315,26 +315,36 @@ def analyse(path: Path) -> dict[str, Any]:
 
 def run_point(netlist: Path, corner: str, temp: float, periods: int | None = None,
               attempts: int = 3) -> dict[str, Any]:
+    """Simulate one point. Too few ring edges: a four times longer window. An ngspice abort
+    ("timestep too small" at a flop node, seen on one CI host at 75 and 100 C but not on
+    others): the same window with a step limit half as long; every abort stays recorded."""
     name = f"sense_{corner}_{temp:+d}".replace("+", "p").replace("-", "m")
     f0 = f_guess(corner, temp)
     n = periods or periods_wanted(f0)
     tstop = (n + 2.5) / f0
+    tmax = 1 / f0 / STEPS_PER_PERIOD
     t0 = time.time()
+    errors: list[list[str]] = []
     for attempt in range(attempts):
         d = spice.run_dir(name)
         err = None
         try:
-            spice.run_deck(deck(netlist, corner, temp, tstop, "wave.txt", tmax=1 / f0 / STEPS_PER_PERIOD,
+            spice.run_deck(deck(netlist, corner, temp, tstop, "wave.txt", tmax=tmax,
                                 extra=f"reltol={RELTOL}"), name, timeout=3000)
         except spice.SpiceError as e:  # recorded with the point, never dropped
-            err = str(e).splitlines()[-3:]
+            err = [ln for ln in str(e).splitlines() if "timestep" in ln.lower() or "error" in ln.lower()][-4:]
+            errors.append(err)
         res = analyse(d / "wave.txt") if (d / "wave.txt").exists() else {"f_hz": math.nan, "ring_rises": 0}
         res["spice_error"] = err
-        if res["ring_rises"] >= 4 or err or attempt == attempts - 1:
+        if attempt == attempts - 1 or (not err and res["ring_rises"] >= 4):
             break
-        tstop *= 4
+        if err:
+            tmax /= 2
+        else:
+            tstop *= 4
     res.update({"corner": corner, "temp_c": temp, "vdd": VDD, "vddl_start": vddl_start(corner, temp),
-                "tstop_s": tstop, "sim_s": round(time.time() - t0, 1)})
+                "tstop_s": tstop, "tmax_s": tmax, "spice_errors_before": errors[:-1] if res["spice_error"] else errors,
+                "sim_s": round(time.time() - t0, 1)})
     return res
 
 

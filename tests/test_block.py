@@ -59,6 +59,22 @@ def test_everycell_uses_every_row_cell(blocks: dict[str, dict[str, Any]]) -> Non
     assert not missing, f"row cells not in the every-cell block: {sorted(missing)}"
 
 
+def test_everycell_timed_at_every_corner(blocks: dict[str, dict[str, Any]]) -> None:
+    """OpenSTA reads every corner's Liberty and times every cell of the every-cell block:
+    the 1.2 V paths meet a 20 ns clock (setup and hold); the VDDL-domain paths (the free-
+    running ring's cells into the converter, timed unconstrained, block/sta.tcl) have a
+    finite longest delay that grows as the header's VDDL falls with temperature."""
+    sta = blocks["everycell"]["sta"]
+    assert set(sta) == {c[0] for c in run.template.CORNERS}, sorted(sta)
+    for corner, r in sta.items():
+        assert not r["errors"] and not r["not_in_liberty"], (corner, r)
+        assert r["wns_ns"] is not None and r["wns_ns"] >= 0, (corner, r)
+        assert r["whs_ns"] is not None and r["whs_ns"] >= 0, (corner, r)
+        assert r["vddl_max_ns"] is not None and r["vddl_max_ns"] > 0, (corner, r)
+    tt = [sta[f"tt_1p20V_{t}"]["vddl_max_ns"] for t in ("m40C", "27C", "125C")]
+    assert tt[0] > tt[1] > tt[2], tt
+
+
 def test_sensor_vddl_row(blocks: dict[str, dict[str, Any]]) -> None:
     """The ring (start stage + 6 inverters) sits fixed in the VDDL row, and no VDD cell does."""
     out = run.BUILD / "sensor"
@@ -103,17 +119,18 @@ SENSE_TEMPS = (75, 100, 125)
 def sensed() -> dict[str, Any]:
     """The routed sensor block (placed and merged here if the block fixture has not run),
     extracted by Magic and simulated at tt SENSE_TEMPS (block.sense: VDDL started at the
-    header's equilibrium, a few ring periods per point, one attempt each)."""
+    header's equilibrium, a few ring periods per point; an ngspice abort is retried once with half the step limit)."""
     from block import sense
     gds = run.BUILD / "sensor" / "sensor.gds"
     if not gds.exists():
         run.run("sensor", do_check=False)
     t0 = time.time()
-    r = sense.sweep([("tt", t) for t in SENSE_TEMPS], gds, workers=3, periods=4, attempts=1)
+    r = sense.sweep([("tt", t) for t in SENSE_TEMPS], gds, workers=3, periods=4, attempts=2)
     for p in r["points"]:
         print(f"\ntt {p['temp_c']:+d} C: f {p['f_hz']:.4g} Hz, rises {p['ring_rises']}, ringclk falls "
               f"{p.get('ringclk_falls')}, RCNT {p.get('rcnt_end')}, FCNT {p.get('fcnt')}, "
-              f"VDDL end {p.get('vddl_end')}, error {p.get('spice_error')}, {p['sim_s']} s")
+              f"VDDL end {p.get('vddl_end')}, error {p.get('spice_error')}, earlier aborts "
+              f"{p.get('spice_errors_before')}, {p['sim_s']} s")
     print(f"sensing: {time.time() - t0:.0f} s; fits {r['fits']}")
     return r
 

@@ -79,9 +79,12 @@ def chain_netlist(char: dict) -> tuple[str, list[str]]:
     return text, [n for n, _ in comb]
 
 
-def test_times_netlist(tmp_path: Path) -> None:
-    lib = LIB / f"{template.LIBRARY_NAME}_{template.CORNERS[0][0]}.lib"
-    char = json.loads((LIB / f"char_{template.CORNERS[0][0]}.json").read_text())
+@pytest.mark.parametrize("corner", [c[0] for c in template.CORNERS])
+def test_times_netlist(tmp_path: Path, corner: str) -> None:
+    """Every 1.2 V combinational cell in a chain into the flop's D, timed against the flop's
+    falling-edge setup check from our Liberty at every corner."""
+    lib = LIB / f"{template.LIBRARY_NAME}_{corner}.lib"
+    char = json.loads((LIB / f"char_{corner}.json").read_text())
     text, used = chain_netlist(char)
     assert used, "no combinational VDD cell characterised"
     (tmp_path / "top.v").write_text(text)
@@ -93,10 +96,11 @@ set_input_delay 0.1 -clock clk [delete_from_list [all_inputs] [get_ports clk]]
 set_output_delay 0.1 -clock clk [all_outputs]
 set_load 0.004 [all_outputs]
 report_checks -path_delay max -digits 4
-report_checks -path_delay max -unconstrained -from [get_ports in0] -digits 4""")
+report_checks -path_delay max -from [get_ports in0] -to [get_pins uff/D] -digits 4""")
     bad = [l for l in out.splitlines() if re.search(r"warning|error", l, re.I)]
     assert not bad, "\n".join(bad)
-    assert "slack (MET)" in out, out
+    chain = out[out.rindex("Startpoint: in0"):]
+    assert "library setup time" in chain and "slack (MET)" in chain, chain
     # the chain really is timed through every cell
     for k in range(len(used)):
-        assert f"u{k}/" in out, f"cell u{k} ({used[k]}) not on the timed path:\n{out}"
+        assert f"u{k}/" in chain, f"cell u{k} ({used[k]}) not on the timed path:\n{chain}"

@@ -3,9 +3,10 @@
 * LEF and Verilog are regenerated from the cells and compared in full;
 * Liberty is regenerated from the committed raw results lib/char_<corner>.json (the writer
   is deterministic), so a changed cell or a hand-edited table shows up here;
+* every corner of the template is committed (issue 5: tt 27/-40/125 C, ss 125 C, ff -40 C);
 * the re-simulation runs ONE arc per cell at one table point (middle slew, middle load) at
-  tt 1.20 V 27 C (and at ss 1.08 V 125 C once committed) with the characterisation bench, and compares it
-  with the committed Liberty file's table; a copy with one delay table halved must fail.
+  every corner with the characterisation bench, and compares it with the committed Liberty
+  file's table; a copy with one delay table halved must fail.
 """
 from __future__ import annotations
 
@@ -21,15 +22,14 @@ from cellkit.views import lef, liberty, verilog
 REPO = Path(__file__).resolve().parents[1]
 LIB = REPO / "lib"
 NAME = template.LIBRARY_NAME
-# the corners whose characterisation results are committed (make characterise); the README
-# lists them, and the typical and slow corners below must be among them
-CORNERS = [c[0] for c in template.CORNERS if (LIB / f"char_{c[0]}.json").exists()]
-TYPICAL, SLOW = "tt_1p20V_27C", "ss_1p08V_125C"
-RESIM_CORNERS = [TYPICAL] + [SLOW] * (SLOW in CORNERS)  # re-simulated where committed
+# every template corner; its characterisation results are committed (make characterise)
+CORNERS = [c[0] for c in template.CORNERS]
 
 
-def test_typical_characterised() -> None:
-    assert TYPICAL in CORNERS, f"committed corners: {CORNERS}"
+@pytest.mark.parametrize("corner", CORNERS)
+def test_corner_characterised(corner: str) -> None:
+    assert (LIB / f"char_{corner}.json").exists(), f"python -m cellkit.char --corners {corner}"
+    assert (LIB / f"{NAME}_{corner}.lib").exists(), "python -m cellkit.views"
 
 
 def test_lef_equal() -> None:
@@ -55,7 +55,7 @@ def test_every_cell_characterised(corner: str) -> None:
     assert not missing, f"not characterised at {corner}: {missing}"
 
 
-@pytest.fixture(scope="module", params=RESIM_CORNERS)
+@pytest.fixture(scope="module", params=CORNERS)
 def resim_run(request: pytest.FixtureRequest) -> tuple[str, list[resim.Point]]:
     return request.param, resim.simulate_points(request.param)
 

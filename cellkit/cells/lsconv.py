@@ -22,7 +22,7 @@ Layout, three parts side by side, each in its own closed ptap (NMOS) and ntap (P
 
 Between the parts a gap of whole sites keeps the NWells NW.b1 apart (the left one is VDDL);
 the Metal1 rails run through the gaps.
-Cross-part nets run on horizontal Metal2 lines one track apart: A, AB, Z (from the middle to
+Cross-part nets run on horizontal Metal2 lines (tracks: line_tracks): A, AB, Z (from the middle to
 the core) and ZB (inside the middle); X and P1/P2 stay inside the core.
 
 Parameters (um unless said); the defaults are the study's sizes (reports/header.md):
@@ -79,6 +79,22 @@ KIT_CELL: dict[str, str] = {}
 PINS = {"A": "input", "Y": "output"}
 PIN_SUPPLY = {"A": "VDDL", "Y": "VDD"}
 FUNCTION = {"Y": "A"}
+
+
+# Metal2 tracks above the A line (the core's NMOS gate-contact height). AB and Z switch in
+# opposite directions, and Z is a node only leakage pulls up: on adjacent tracks their 3 fF of
+# coupling held Z down after extraction (the converter did not switch within 3.8 us at 27 C,
+# reports/prepost.md); Z takes the highest of Z_TRACKS that stays one track below the X line
+# at the cross-coupled PMOS gate height, AB two tracks under it (not under the A line's
+# neighbour), ZB (inside the middle part only) one above Z or on ZB_TRACK.
+Z_TRACKS, ZB_TRACK = (4, 3, 2), 4
+
+
+def line_tracks(y_a: float, y_x: float) -> tuple[int, int, int]:
+    """(AB, Z, ZB) tracks above the A line at ``y_a``, the X line at ``y_x``."""
+    pitch = template.TRACK_PITCH
+    z = next((k for k in Z_TRACKS if y_a + (k + 1) * pitch <= y_x + 1e-6), Z_TRACKS[-1])
+    return max(1, z - 2), z, max(z + 1, ZB_TRACK)
 
 
 def cdl_fields(p: LsconvParams) -> dict[str, str]:
@@ -232,6 +248,8 @@ class Core:
     x_n2g: float  # N2 gate contact (AB)
     x_z: float  # Z strap
     y_a: float  # NMOS gate-contact centre
+    y_z: float  # the Z line
+    y_x: float  # the X line (cross-coupled PMOS gate height)
 
 
 def draw(layout: kdb.Layout, name: str, p: LsconvParams) -> kdb.Cell:
@@ -268,7 +286,9 @@ def draw(layout: kdb.Layout, name: str, p: LsconvParams) -> kdb.Cell:
     x_o2a = xm + w1 + _strip_x(out_x0, OUT2_NF, l_out, 0)
     pitch = template.TRACK_PITCH
     y_a = core.y_a
-    y_ab, y_z, y_zb = (round(y_a + k * pitch, 6) for k in (1, 2, 4))
+    t_ab, _, t_zb = line_tracks(core.y_a, core.y_x)
+    y_ab, y_zb = (round(y_a + k * pitch, 6) for k in (t_ab, t_zb))
+    y_z = core.y_z
     m2 = line_width("Metal2") / 2
     cap = R("V1.a") / 2 + R("M2.c1")
     # A: the input strap to N1's gate
@@ -399,8 +419,8 @@ def _draw_core(cv: Canvas, frame: Frame, p: LsconvParams) -> Core:
             strap_via(cv, xs, y_p)
         cv.box("Metal2", min(xs_all) - cap, y_p - m2, max(xs_all) + cap, y_p + m2)
     # cross-coupling: X to XC2's gate on Metal2 at the bar height; Z to XC1's gate from the
-    # Z line (drawn by the parent, at y_nb + 2 tracks) up to the bar
-    y_z = round(y_nb + 2 * template.TRACK_PITCH, 6)
+    # Z line (drawn by the parent, Z_TRACK tracks above the A line) up to the bar
+    y_z = round(y_nb + line_tracks(y_nb, yc)[1] * template.TRACK_PITCH, 6)
     x_g1, x_g2 = sc1[0], sc2[1]
     via(cv, 1, x_x, yc)
     gate_via(cv, x_g2, yc)
@@ -413,4 +433,4 @@ def _draw_core(cv: Canvas, frame: Frame, p: LsconvParams) -> Core:
     crossings = [(xs - pin_w / 2, xs + pin_w / 2) for xs in (x_x, x_z)]
     crossings += [(xs - gpad, xs + gpad) for xs in (sn1[0], sn2[2], x_g1, x_g2, sl1[0], sl2[-1])]
     frame.draw(cv, width, crossings)
-    return Core(width, sn1[0], sn2[2], x_z, y_nb)
+    return Core(width, sn1[0], sn2[2], x_z, y_nb, y_z, yc)

@@ -18,6 +18,7 @@ from pathlib import Path
 
 from .. import spice
 from . import bench, measure, results, simulate
+from .arcs import CellInfo
 from .corners import corner as corner_by_name
 
 TOLERANCE = 0.10  # the mission's "within 10 % of its table"
@@ -34,24 +35,29 @@ class Point:
 
 
 def simulate_points(corner_name: str, names: list[str] | None = None,
-                    char_dir: Path = results.LIB, workers: int | None = None) -> list[Point]:
-    """Re-simulate the first arc of each characterised cell (or of ``names``) at one point."""
+                    char_dir: Path = results.LIB, workers: int | None = None,
+                    infos: dict[str, CellInfo] | None = None, tag: str = "resim",
+                    slot_scale: float = 1.0) -> list[Point]:
+    """Re-simulate the first arc of each characterised cell (or of ``names``) at one point.
+    ``infos`` replaces the cells' netlists (the extracted ones, cellkit.char.prepost);
+    ``slot_scale`` stretches the point's slot and time step (a leakage-limited cell whose
+    extracted edge does not finish in the table's slot)."""
     corner = corner_by_name(corner_name)
     char = results.load(corner_name, char_dir)
-    infos = {i.name: i for i in simulate.infos()}
+    infos = infos or {i.name: i for i in simulate.infos()}
     jobs, keys = [], []
     for name, c in sorted(char["cells"].items()):
-        if not c["arcs"] or (names and name not in names):
+        if not c["arcs"] or (names and name not in names) or name not in infos:
             continue
         info, a = infos[name], c["arcs"][0]
         arc = next(x for x in info.arcs if x.related == a["related"] and x.pin == a["pin"])
         i, k = len(a["slew"]) // 2, len(a["load"]) // 2
         # the table point's own slot and time step: a leakage-limited converter's delay
         # depends on the time since the previous edge
-        hp = a["slot"][i][k]
+        hp = a["slot"][i][k] * slot_scale
         deck = bench.deck(info, arc, corner, a["slew"][i], [a["load"][k]], hp, a["slew"][0],
-                          [a["tmax"][k]])
-        jobs.append((deck, f"resim_{corner_name}_{name}"))
+                          [a["tmax"][k] * slot_scale])
+        jobs.append((deck, f"{tag}_{corner_name}_{name}"))
         keys.append((name, a, arc, info, i, k, hp))
     out = []
     for (name, a, arc, info, i, k, hp), r in zip(keys, spice.run_many(jobs, workers)):
