@@ -31,10 +31,13 @@ views-check: $(VENV)/.done
 	$(PY) -m cellkit.views --check
 
 # full ngspice characterisation of every cell at every corner (not in CI): results and
-# Liberty into lib/, the comparison table into reports/cells.md
+# Liberty into lib/, pre- vs post-layout and the kit cells on our bench, the comparison
+# tables into reports/ and README.md
 characterise: $(VENV)/.done
 	$(PY) -m cellkit.char -j $(JOBS)
 	$(PY) -m cellkit.views
+	$(PY) -m cellkit.char.prepost -j $(JOBS)
+	$(PY) -m cellkit.char.kitbench -j $(JOBS)
 	$(PY) -m cellkit.views.report
 
 datasheets: $(VENV)/.done

@@ -76,3 +76,10 @@ def test_halved_delay_caught(resim_run: tuple[str, list[resim.Point]]) -> None:
     victim = points[0].cell
     bad = resim.compare(resim.halve_one_delay(text, victim), points)
     assert bad and all(b.startswith(victim) for b in bad), bad
+
+
+def test_readme_ratio_table_current() -> None:
+    """The README's ratio table is the one the committed results give."""
+    from cellkit.views import report
+    text = (REPO / "README.md").read_text()
+    assert report.readme_with_table(text) == text, "regenerate: python -m cellkit.views.report"

@@ -5,13 +5,16 @@
 Function, parameters and their ranges (the cell module's docstring), this variant's
 parameter values, a layout picture (klayout -zz with tools/snapshot.py), area, and the
 first arc's delay / transition / energy / leakage at every corner, beside the nearest
-kit cell's figures from the kit Liberty at the matching corner (same slew and load).
+kit cell's figures from the kit Liberty at the matching corner (same slew and load); at tt
+27 C also the pre- vs post-layout delay (cellkit.char.prepost) and the kit cell's own
+netlist on our bench (cellkit.char.kitbench).
 """
 from __future__ import annotations
 
 import argparse
 import dataclasses
 import subprocess
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -25,6 +28,7 @@ from . import figures, model  # noqa: E402
 
 REPO = Path(__file__).resolve().parents[2]
 OUT = REPO / "build" / "datasheets"
+DOC_COLUMNS, DOC_LINES = 68, 44  # the docstring block left of the layout picture, above the figures
 
 
 def snapshot(name: str, cell_type: str, p: object) -> Path | None:
@@ -53,8 +57,15 @@ def page(name: str, cell_type: str, p: object) -> Path:
     fig.text(0.05, 0.94, f"{template.LIBRARY_NAME} / type {cell_type} / function: {fn}", fontsize=9)
     vals = ", ".join(f"{f.name}={getattr(p, f.name)}" for f in dataclasses.fields(p))
     fig.text(0.05, 0.92, f"this variant: {vals}", fontsize=8)
+    rng = getattr(mod, "ranges", None)
+    if rng:  # the declared ranges at this variant's flavour and ring (tested at random sets)
+        text = ", ".join(f"{k} {a:g}..{b:g}" for k, (a, b) in rng(p).items())
+        fig.text(0.05, 0.467, "\n".join(textwrap.wrap(f"parameter ranges: {text}", 130)), fontsize=7)
     doc = (mod.__doc__ or "").strip()
-    fig.text(0.05, 0.905, doc[:2200], fontsize=6.5, va="top", family="monospace", wrap=True)
+    # wrapped to the column left of the layout picture
+    lines = [w for ln in doc.splitlines() for w in (textwrap.wrap(ln, DOC_COLUMNS, subsequent_indent="  ")
+                                                      or [""])]
+    fig.text(0.05, 0.905, "\n".join(lines[:DOC_LINES]), fontsize=6.5, va="top", family="monospace")
     png = snapshot(name, cell_type, p)
     if png:
         ax = fig.add_axes([0.58, 0.50, 0.38, 0.40])
@@ -80,7 +91,12 @@ def page(name: str, cell_type: str, p: object) -> Path:
              f"load {_fmt(o27['load_pf'] * 1e3 if 'load_pf' in o27 else None, '{:.3g}')} fF; tpd = mean of "
              "50-50 % rise/fall delays (ns), tr = mean 20-80 % transition (ns), energy = internal "
              "energy per output transition (fJ)", fontsize=7, wrap=True)
-    ax = fig.add_axes([0.05, 0.12, 0.9, 0.28])
+    pp = figures.pre_post(name, template.CORNERS[0][0]) or {}
+    kb = figures.kit_on_our_bench(name, template.CORNERS[0][0]) or {}
+    fig.text(0.05, 0.40, f"tt 27 C, same bench: tpd pre-layout {_fmt(pp.get('pre'))} ns, extracted "
+             f"{_fmt(pp.get('post'))} ns (slot x{pp.get('slot_scale', '-')}); kit {kb.get('cell', '-')} "
+             f"netlist on our bench at our supply {_fmt(kb.get('tpd'))} ns", fontsize=7.5)
+    ax = fig.add_axes([0.05, 0.11, 0.9, 0.28])
     ax.axis("off")
     t = ax.table(cellText=rows, colLabels=["corner", "tpd", "tpd kit", "tr", "tr kit", "energy fJ",
                                             "energy kit", "leak nW", "leak kit"], loc="upper center")

@@ -52,6 +52,27 @@ def kit(name: str, cell_type: str, corner: str, at: dict[str, float] | None) -> 
     return out
 
 
+def _bench_tpd(values: dict[str, float]) -> float | None:
+    ds = [values[k] for k in ("cell_rise", "cell_fall") if k in values]
+    return sum(ds) / len(ds) * 1e9 if ds else None
+
+
+def kit_on_our_bench(name: str, corner: str, char_dir: Path = results.LIB) -> dict[str, Any] | None:
+    """tpd (ns) of the nearest kit cell's own netlist on our bench (cellkit.char.kitbench)."""
+    p = char_dir / f"kitbench_{corner}.json"
+    d = json.loads(p.read_text()).get(name) if p.exists() else None
+    return None if d is None else {"cell": d["kit_cell"], "tpd": _bench_tpd(d["kit"])}
+
+
+def pre_post(name: str, corner: str, char_dir: Path = results.LIB) -> dict[str, Any] | None:
+    """tpd (ns) pre-layout and extracted, and the slot scale used (cellkit.char.prepost)."""
+    p = char_dir / f"prepost_{corner}.json"
+    d = json.loads(p.read_text()).get(name) if p.exists() else None
+    if d is None:
+        return None
+    return {"pre": _bench_tpd(d["pre"]), "post": _bench_tpd(d["post"]), "slot_scale": d["slot_scale"]}
+
+
 def _summary(d: dict[str, Any]) -> None:
     ds = [d[k] for k in ("cell_rise", "cell_fall") if k in d]
     ts = [d[k] for k in ("rise_transition", "fall_transition") if k in d]

@@ -1,4 +1,5 @@
-"""reports/cells.md: our cells against their nearest kit cells at tt 1.20 V 27 C, as ratios.
+"""reports/cells.md: our cells against their nearest kit cells at tt 1.20 V 27 C, as ratios,
+and the short ratio table in README.md (between its markers).
 
     python -m cellkit.views.report [--out reports/cells.md]
 """
@@ -20,7 +21,9 @@ CORNER = "tt_1p20V_27C"
 def _r(a: float | None, b: float | None) -> str:
     if a is None or b is None or b == 0:
         return "-"
-    return f"{a / b:.2f}"
+    if b < 0:  # an lv kit cell fed our hv ring cells' ms input ramp switches before its 50 %
+        return "kit < 0"
+    return f"{a / b:.3g}"
 
 
 def _v(x: float | None, fmt: str = "{:.4g}") -> str:
@@ -37,23 +40,57 @@ def table() -> str:
              f"VDDL-domain cells run at VDDL = {cn.get('vddl', float('nan')):g} V ({cn.get('vddl_source', '?')}),",
              "the kit cell at 1.2 V: their tpd and energy ratios compare the domains, not the layouts.",
              "Area: ours from the prBoundary (5.04 um row), the kit's from its Liberty (3.78 um row).",
+             "Same bench: the kit cell's own netlist simulated with our bench at our point and at our",
+             "supply (a VDDL cell's kit counterpart at the same VDDL; `python -m cellkit.char.kitbench`).",
+             "Post/pre: our cell's extracted layout against its schematic on the same bench",
+             "(`python -m cellkit.char.prepost`, reports/prepost.md).",
              "",
-             "| cell | kit cell | domain | arc | slew ns | load fF | area um2 | area ratio | tpd ns | tpd ratio | energy fJ | energy ratio | leakage nW | leakage ratio |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| cell | kit cell | domain | arc | slew ns | load fF | area um2 | area ratio | tpd ns | tpd ratio | tpd ratio, same bench | tpd post/pre | energy fJ | energy ratio | leakage nW | leakage ratio |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, cell_type, p in variants():
         o = figures.ours(name, CORNER)
         if o is None:
             continue
         k = figures.kit(name, cell_type, CORNER, o) or {}
+        kb = figures.kit_on_our_bench(name, CORNER) or {}
+        pp = figures.pre_post(name, CORNER) or {}
         lines.append("| " + " | ".join([
             name, str(k.get("cell", "-")), model.domain(p), str(o.get("arc", "-")),
             _v(o.get("slew_ns"), "{:.3g}"), _v(o["load_pf"] * 1e3 if "load_pf" in o else None, "{:.3g}"),
             _v(o.get("area"), "{:.2f}"), _r(o.get("area"), k.get("area")),
-            _v(o.get("tpd")), _r(o.get("tpd"), k.get("tpd")),
+            _v(o.get("tpd")), _r(o.get("tpd"), k.get("tpd")), _r(o.get("tpd"), kb.get("tpd")),
+            _r(pp.get("post"), pp.get("pre")),
             _v(o["energy"] * 1e3 if "energy" in o else None, "{:.3g}"),
             _r(o.get("energy"), k.get("energy")),
             _v(o.get("leakage_nw"), "{:.3g}"), _r(o.get("leakage_nw"), k.get("leakage_nw"))]) + " |")
     return "\n".join(lines) + "\n"
+
+
+README = REPO / "README.md"
+README_BEGIN = "<!-- ratio table: python -m cellkit.views.report -->"
+README_END = "<!-- end of ratio table -->"
+
+
+def readme_table() -> str:
+    """The README's short table: cells with a kit counterpart, ratios only (ours / kit's)."""
+    lines = [README_BEGIN,
+             f"| cell | kit cell | area | tpd | tpd, same bench | energy | leakage |",
+             "|---|---|---:|---:|---:|---:|---:|"]
+    for name, cell_type, p in variants():
+        o = figures.ours(name, CORNER)
+        k = figures.kit(name, cell_type, CORNER, o) if o else None
+        if o is None or not k:
+            continue
+        kb = figures.kit_on_our_bench(name, CORNER) or {}
+        lines.append(f"| {name} | {k.get('cell')} | {_r(o.get('area'), k.get('area'))} | "
+                     f"{_r(o.get('tpd'), k.get('tpd'))} | {_r(o.get('tpd'), kb.get('tpd'))} | "
+                     f"{_r(o.get('energy'), k.get('energy'))} | {_r(o.get('leakage_nw'), k.get('leakage_nw'))} |")
+    return "\n".join(lines + [README_END])
+
+
+def readme_with_table(text: str) -> str:
+    a, b = text.index(README_BEGIN), text.index(README_END) + len(README_END)
+    return text[:a] + readme_table() + text[b:]
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -62,7 +99,8 @@ def main(argv: list[str] | None = None) -> int:
     args = ap.parse_args(argv)
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text(table())
-    print(f"wrote {args.out}")
+    README.write_text(readme_with_table(README.read_text()))
+    print(f"wrote {args.out} and the table in {README.name}")
     return 0
 
 

@@ -154,15 +154,63 @@ Decisions:
   flop's setup/hold/recovery/removal (3 x 3) and minimum pulse widths. pg_pins VDD, VDDL,
   VSS with a voltage_map; the converter is a level shifter.
 
-**Committed so far: tt 1.20 V 27 C only**, without the flop's constraint tables (the
-constraint run of that corner, `cellkit/char/constraints.py`, was interrupted; its tt 27 C
-values at 50 ps are in `bench/dfrn/README.md`). The other four corners were running when the
-session ended (a full corner takes about an hour of 8 cores, most of it the flop): issue 5
-stays open. `tests/test_views.py` regenerates every committed corner and re-simulates the
-typical one (and the slow one once it is committed). `python -m cellkit.char --corners C`
-adds a corner; `LHC_SPICE_REUSE=1` reuses decks that already ran in `build/spice`.
-The table of our cells against the kit's at tt 27 C (area, tpd, energy, leakage as ratios)
-is [reports/cells.md](reports/cells.md) (`python -m cellkit.views.report`).
+**Committed: all five corners**, each with the flop's constraint tables. `tests/test_views.py`
+regenerates every corner's Liberty from `lib/char_<corner>.json` and compares it with the
+committed file, and re-simulates one arc per cell at every corner against the Liberty text
+(within 10 %; a copy with one delay halved must fail). `python -m cellkit.char --corners C`
+re-runs a corner; `LHC_SPICE_REUSE=1` reuses decks that already ran in `build/spice`.
+
+Time of a full characterisation (all cells, five corners, `-j` ngspice processes): measured
+with finished decks reused where a deck was unchanged, 1094 s for the four non-typical corners
+on 6 processes (149-601 s a corner; tt -40 C is the slowest: the hv ring cells at 0.247 V
+switch in ms) plus 129 s for the flop's constraints at tt 27 C. A cold run scales with the
+cores: the flop's 196 table decks and the constraint bisections are most of it; on 2 cores
+expect about three times the 6-process figure. Characterisation is not part of CI: CI checks
+the committed results (regenerate-and-compare, one-arc re-simulation).
+
+Pre-layout against extracted: `python -m cellkit.char.prepost` simulates each cell's first arc
+on its hand-written CDL and on the Magic extraction of its layout, same bench, same point
+([reports/prepost.md](reports/prepost.md); tested in `tests/test_prepost.py`). Most cells lose
+2-20 %; the flop 1.7x on CLK->Q; the converter's rising edge is about 40x slower extracted
+(7.9 us against 0.19 us at tt 27 C): its leakage-limited pull-up must charge the extracted
+wiring of node Z (4 fF). Moving its Metal2 lines apart halved that (21 us before); the rest is
+the design (issue 8).
+
+The kit cell on our bench: `python -m cellkit.char.kitbench` wraps the kit's own netlist of
+the nearest cell in our cell's ports and runs it on our bench at our supply (a VDDL cell's kit
+counterpart at the same VDDL). Our 1.2 V inverter, NOR2 and AOI21 use the kit's device sizes,
+so on one bench they match it (ratio 1.00); the layouts differ (`tests/test_xor.py`).
+
+Our cells against the kit's at tt 1.20 V 27 C (ours / kit's; tpd and energy from the kit's
+Liberty at our table's middle slew and load, except "same bench"; VDDL cells run at the
+header's 0.329 V against a 1.2 V kit cell, so their tpd ratio compares the domains; full table
+with absolute values: [reports/cells.md](reports/cells.md)):
+
+<!-- ratio table: python -m cellkit.views.report -->
+| cell | kit cell | area | tpd | tpd, same bench | energy | leakage |
+|---|---|---:|---:|---:|---:|---:|
+| lhc_aoi21_1 | sg13g2_a21oi_1 | 1.87 | 0.984 | 1 | 1.04 | 0.707 |
+| lhc_buf_2 | sg13g2_buf_2 | 1.87 | 0.886 | 0.955 | 0.941 | 0.99 |
+| lhc_buf_2_vddl | sg13g2_buf_2 | 1.87 | 26.7 | 0.948 | 0.00301 | 0.0809 |
+| lhc_dfrn_1 | sg13g2_dfrbp_1 | 1.56 | 1.34 | - | 0.899 | - |
+| lhc_fill_1 | sg13g2_fill_1 | 1.33 | - | - | - | - |
+| lhc_fill_2 | sg13g2_fill_2 | 1.33 | - | - | - | - |
+| lhc_fill_4 | sg13g2_fill_4 | 1.33 | - | - | - | - |
+| lhc_fill_1_vddl | sg13g2_fill_1 | 1.33 | - | - | - | - |
+| lhc_fill_2_vddl | sg13g2_fill_2 | 1.33 | - | - | - | - |
+| lhc_fill_4_vddl | sg13g2_fill_4 | 1.33 | - | - | - | - |
+| lhc_inv_1 | sg13g2_inv_1 | 1.78 | 24.1 | 1 | 0.00055 | 0.0774 |
+| lhc_inv_2 | sg13g2_inv_2 | 1.67 | 39 | 1 | 0.000693 | 0.0775 |
+| lhc_inv_4 | sg13g2_inv_4 | 1.56 | 54.6 | 1 | 0.000944 | 0.0775 |
+| lhc_inv_1_vdd | sg13g2_inv_1 | 1.78 | 1.02 | 1 | 1.02 | 0.815 |
+| lhc_inv_1_hv | sg13g2_inv_1 | 1.78 | 29.4 | 16.4 | 4.69e-07 | 0.000131 |
+| lhc_nand2en_1 | sg13g2_nand2_1 | 2 | 20.6 | 1.08 | 0.000399 | 0.0628 |
+| lhc_nand2en_1_vdd | sg13g2_nand2_1 | 2 | 1.09 | 1.07 | 1.58 | 0.772 |
+| lhc_nand2en_1_hv | sg13g2_nand2_1 | 3.33 | 26 | 16.9 | 1.14e-06 | 0.000147 |
+| lhc_nor2_1 | sg13g2_nor2_1 | 2 | 1.02 | 1 | 1.09 | 0.701 |
+| lhc_tiehi | sg13g2_tiehi | 1.33 | - | - | - | 0.314 |
+| lhc_tielo | sg13g2_tielo | 1.33 | - | - | - | 0.369 |
+<!-- end of ratio table -->
 
 Characterisation decisions:
 
@@ -174,11 +222,9 @@ Characterisation decisions:
   (`vddl_at_corner_v` in `sensor/design.json`: 0.329 V at tt 27 C, 0.247 V at tt -40 C,
   0.464 V at tt 125 C, 0.487 V at ss 125 C); the header study has no ff -40 C point yet, so
   ff -40 C uses the low end of the stated band (0.237 V). Each Liberty file names its source.
-- Pre-layout: the tables come from the hand-written CDL. Two checks tie them to silicon
-  views: the extracted-netlist truth tables (`tests/test_truth.py`) and the one-arc
-  re-simulation (`tests/test_views.py`: the first arc of every cell at its middle table
-  point, tt 27 C and ss 125 C, against the committed Liberty text, within 10 %; the same
-  check on a copy with one delay table halved must fail).
+- Pre-layout: the tables come from the hand-written CDL (so the converter's Liberty is
+  optimistic, see above). Checks tie them to the layout: the extracted-netlist truth tables
+  (`tests/test_truth.py`), the pre/post table, and the one-arc re-simulation at every corner.
 - One deck per table point (its slot = 8 output transitions + 2 delays + 2 input ramps at
   that point): a full run is CPU-bound on the flop (196 decks a corner).
 

@@ -6,30 +6,34 @@ point: the middle slew and middle load of our table). Ratios are ours / kit's.
 VDDL-domain cells run at VDDL = 0.329 V (sensor/design.json:vddl_at_corner_v[tt_1p20V_27C]),
 the kit cell at 1.2 V: their tpd and energy ratios compare the domains, not the layouts.
 Area: ours from the prBoundary (5.04 um row), the kit's from its Liberty (3.78 um row).
+Same bench: the kit cell's own netlist simulated with our bench at our point and at our
+supply (a VDDL cell's kit counterpart at the same VDDL; `python -m cellkit.char.kitbench`).
+Post/pre: our cell's extracted layout against its schematic on the same bench
+(`python -m cellkit.char.prepost`, reports/prepost.md).
 
-| cell | kit cell | domain | arc | slew ns | load fF | area um2 | area ratio | tpd ns | tpd ratio | energy fJ | energy ratio | leakage nW | leakage ratio |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lhc_aoi21_1 | sg13g2_a21oi_1 | VDD | A1->Y | 0.11 | 8 | 16.93 | 1.87 | 0.111 | 0.98 | 3.74 | 1.04 | 0.0809 | 0.71 |
-| lhc_buf_2 | sg13g2_buf_2 | VDD | A->Y | 0.036 | 8 | 16.93 | 1.87 | 0.06814 | 0.89 | 9.08 | 0.94 | 0.18 | 0.99 |
-| lhc_buf_2_vddl | sg13g2_buf_2 | VDDL | A->Y | 47 | 8 | 16.93 | 1.87 | 87.44 | 26.66 | 0.63 | 0.00 | 0.0147 | 0.08 |
-| lhc_dfrn_1 | sg13g2_dfrbp_1 | VDD | CLK->Q | 0.16 | 8 | 82.25 | 1.56 | 0.3434 | 1.34 | 31.8 | 0.90 | - | - |
-| lhc_fill_1 | sg13g2_fill_1 | VDD | - | - | - | 2.42 | 1.33 | - | - | - | - | - | - |
-| lhc_fill_2 | sg13g2_fill_2 | VDD | - | - | - | 4.84 | 1.33 | - | - | - | - | - | - |
-| lhc_fill_4 | sg13g2_fill_4 | VDD | - | - | - | 9.68 | 1.33 | - | - | - | - | - | - |
-| lhc_fill_1_vddl | sg13g2_fill_1 | VDDL | - | - | - | 2.42 | 1.33 | - | - | - | - | - | - |
-| lhc_fill_2_vddl | sg13g2_fill_2 | VDDL | - | - | - | 4.84 | 1.33 | - | - | - | - | - | - |
-| lhc_fill_4_vddl | sg13g2_fill_4 | VDDL | - | - | - | 9.68 | 1.33 | - | - | - | - | - | - |
-| lhc_inv_1 | sg13g2_inv_1 | VDDL | A->Y | 61 | 8 | 9.68 | 1.78 | 68.52 | 24.06 | 0.126 | 0.00 | 0.00488 | 0.08 |
-| lhc_inv_2 | sg13g2_inv_2 | VDDL | A->Y | 35 | 8 | 12.10 | 1.67 | 39.48 | 38.99 | 0.194 | 0.00 | 0.00976 | 0.08 |
-| lhc_inv_4 | sg13g2_inv_4 | VDDL | A->Y | 23 | 8 | 16.93 | 1.56 | 25.97 | 54.63 | 0.359 | 0.00 | 0.0195 | 0.08 |
-| lhc_inv_1_vdd | sg13g2_inv_1 | VDD | A->Y | 0.046 | 8 | 9.68 | 1.78 | 0.04881 | 1.02 | 1.67 | 1.02 | 0.0513 | 0.81 |
-| lhc_inv_1_hv | sg13g2_inv_1 | VDDL | A->Y | 2.5e+04 | 8 | 9.68 | 1.78 | 3.268e+04 | 29.36 | 0.044 | 0.00 | 8.27e-06 | 0.00 |
-| lhc_lsconv_1 | - | VDD | A->Y | 2.3 | 8 | 128.22 | - | 167.3 | - | 178 | - | 0.0838 | - |
-| lhc_nand2en_1 | sg13g2_nand2_1 | VDDL | A->Y | 160 | 8 | 14.52 | 2.00 | 169.9 | 20.62 | 0.224 | 0.00 | 0.0051 | 0.06 |
-| lhc_nand2en_1_vdd | sg13g2_nand2_1 | VDD | A->Y | 0.073 | 8 | 14.52 | 2.00 | 0.07722 | 1.09 | 3.19 | 1.58 | 0.0627 | 0.77 |
-| lhc_nand2en_1_hv | sg13g2_nand2_1 | VDDL | A->Y | 2.9e+04 | 8 | 24.19 | 3.33 | 3.816e+04 | 26.02 | 0.116 | 0.00 | 1.19e-05 | 0.00 |
-| lhc_nor2_1 | sg13g2_nor2_1 | VDD | A->Y | 0.11 | 8 | 14.52 | 2.00 | 0.09684 | 1.02 | 3.32 | 1.09 | 0.0581 | 0.70 |
-| lhc_tap | - | VDD | - | - | - | 2.42 | - | - | - | - | - | - | - |
-| lhc_tap_vddl | - | VDDL | - | - | - | 2.42 | - | - | - | - | - | - | - |
-| lhc_tiehi | sg13g2_tiehi | VDD | - | - | - | 9.68 | 1.33 | - | - | - | - | 0.0182 | 0.31 |
-| lhc_tielo | sg13g2_tielo | VDD | - | - | - | 9.68 | 1.33 | - | - | - | - | 0.0213 | 0.37 |
+| cell | kit cell | domain | arc | slew ns | load fF | area um2 | area ratio | tpd ns | tpd ratio | tpd ratio, same bench | tpd post/pre | energy fJ | energy ratio | leakage nW | leakage ratio |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| lhc_aoi21_1 | sg13g2_a21oi_1 | VDD | A1->Y | 0.11 | 8 | 16.93 | 1.87 | 0.111 | 0.984 | 1 | 1.06 | 3.74 | 1.04 | 0.0809 | 0.707 |
+| lhc_buf_2 | sg13g2_buf_2 | VDD | A->Y | 0.036 | 8 | 16.93 | 1.87 | 0.06814 | 0.886 | 0.955 | 1.19 | 9.08 | 0.941 | 0.18 | 0.99 |
+| lhc_buf_2_vddl | sg13g2_buf_2 | VDDL | A->Y | 47 | 8 | 16.93 | 1.87 | 87.44 | 26.7 | 0.948 | 1.2 | 0.63 | 0.00301 | 0.0147 | 0.0809 |
+| lhc_dfrn_1 | sg13g2_dfrbp_1 | VDD | CLK->Q | 0.16 | 8 | 82.25 | 1.56 | 0.3434 | 1.34 | - | 1.71 | 31.8 | 0.899 | - | - |
+| lhc_fill_1 | sg13g2_fill_1 | VDD | - | - | - | 2.42 | 1.33 | - | - | - | - | - | - | - | - |
+| lhc_fill_2 | sg13g2_fill_2 | VDD | - | - | - | 4.84 | 1.33 | - | - | - | - | - | - | - | - |
+| lhc_fill_4 | sg13g2_fill_4 | VDD | - | - | - | 9.68 | 1.33 | - | - | - | - | - | - | - | - |
+| lhc_fill_1_vddl | sg13g2_fill_1 | VDDL | - | - | - | 2.42 | 1.33 | - | - | - | - | - | - | - | - |
+| lhc_fill_2_vddl | sg13g2_fill_2 | VDDL | - | - | - | 4.84 | 1.33 | - | - | - | - | - | - | - | - |
+| lhc_fill_4_vddl | sg13g2_fill_4 | VDDL | - | - | - | 9.68 | 1.33 | - | - | - | - | - | - | - | - |
+| lhc_inv_1 | sg13g2_inv_1 | VDDL | A->Y | 61 | 8 | 9.68 | 1.78 | 68.52 | 24.1 | 1 | 1.04 | 0.126 | 0.00055 | 0.00488 | 0.0774 |
+| lhc_inv_2 | sg13g2_inv_2 | VDDL | A->Y | 35 | 8 | 12.10 | 1.67 | 39.48 | 39 | 1 | 1.07 | 0.194 | 0.000693 | 0.00976 | 0.0775 |
+| lhc_inv_4 | sg13g2_inv_4 | VDDL | A->Y | 23 | 8 | 16.93 | 1.56 | 25.97 | 54.6 | 1 | 1.1 | 0.359 | 0.000944 | 0.0195 | 0.0775 |
+| lhc_inv_1_vdd | sg13g2_inv_1 | VDD | A->Y | 0.046 | 8 | 9.68 | 1.78 | 0.04881 | 1.02 | 1 | 1.05 | 1.67 | 1.02 | 0.0513 | 0.815 |
+| lhc_inv_1_hv | sg13g2_inv_1 | VDDL | A->Y | 2.5e+04 | 8 | 9.68 | 1.78 | 3.268e+04 | 29.4 | 16.4 | 1.05 | 0.044 | 4.69e-07 | 8.27e-06 | 0.000131 |
+| lhc_lsconv_1 | - | VDD | A->Y | 2.3 | 8 | 128.22 | - | 167.3 | - | - | 16.4 | 178 | - | 0.0838 | - |
+| lhc_nand2en_1 | sg13g2_nand2_1 | VDDL | A->Y | 160 | 8 | 14.52 | 2 | 169.9 | 20.6 | 1.08 | 1.02 | 0.224 | 0.000399 | 0.0051 | 0.0628 |
+| lhc_nand2en_1_vdd | sg13g2_nand2_1 | VDD | A->Y | 0.073 | 8 | 14.52 | 2 | 0.07722 | 1.09 | 1.07 | 1.03 | 3.19 | 1.58 | 0.0627 | 0.772 |
+| lhc_nand2en_1_hv | sg13g2_nand2_1 | VDDL | A->Y | 2.9e+04 | 8 | 24.19 | 3.33 | 3.816e+04 | 26 | 16.9 | 1.07 | 0.116 | 1.14e-06 | 1.19e-05 | 0.000147 |
+| lhc_nor2_1 | sg13g2_nor2_1 | VDD | A->Y | 0.11 | 8 | 14.52 | 2 | 0.09684 | 1.02 | 1 | 1.03 | 3.32 | 1.09 | 0.0581 | 0.701 |
+| lhc_tap | - | VDD | - | - | - | 2.42 | - | - | - | - | - | - | - | - | - |
+| lhc_tap_vddl | - | VDDL | - | - | - | 2.42 | - | - | - | - | - | - | - | - | - |
+| lhc_tiehi | sg13g2_tiehi | VDD | - | - | - | 9.68 | 1.33 | - | - | - | - | - | - | 0.0182 | 0.314 |
+| lhc_tielo | sg13g2_tielo | VDD | - | - | - | 9.68 | 1.33 | - | - | - | - | - | - | 0.0213 | 0.369 |
