@@ -95,6 +95,13 @@ foreach gap $VDDL_BRIDGES {
   odb::dbBlockage_create $block [um $gx0] $row_y [um $gx1] [expr {$row_y + $row_h}]
 }
 
+# the row below the hv VDDL cells: their ThickGateOx reaches over the VSS rail, so no lv
+# logic there (filler_placement still fills it: fills have no gates)
+foreach span $TGO_SHADOW {
+  lassign $span sx0 sx1
+  odb::dbBlockage_create $block [um $sx0] [expr {$row_y - $row_h}] [um $sx1] $row_y
+}
+
 # ---- power grid: Metal1 followpins on the rails, Metal4 / Metal5 straps
 set_voltage_domain -name CORE -power VDD -ground VSS
 define_pdn_grid -name grid -voltage_domains CORE -pins {Metal5}

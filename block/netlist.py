@@ -177,7 +177,13 @@ def sensor(lib: dict[str, LibCell]) -> Block:
         # STAND-IN until the converter lands: a 1.2 V inverter (same A -> Y shape, no level shift)
         conv = pick(lib, "inv", "VDD")
         b.notes.append(f"STAND-IN: no lsconv cell yet; {conv.name} in its place")
-    b.add("conv", conv, A=nodes[-1], Y="ringclk")
+    # the converter's output edge is leakage-limited (hundreds of ns after extraction, lib/
+    # prepost): two 1.2 V buffers sharpen it before the toggle flops, which race through
+    # (both latches open) on a slow clock ramp
+    b.add("conv", conv, A=nodes[-1], Y="convout")
+    buf = pick(lib, "buf", "VDD")
+    b.add("ckbuf0", buf, A="convout", Y="ckbuf")
+    b.add("ckbuf1", buf, A="ckbuf", Y="ringclk")
     # the ring and the header (and the converter, which carries the VDDL line in) share the row
     if conv.domain == "SPLIT":
         row.append("conv")
@@ -328,6 +334,7 @@ SITE = template.SITE_WIDTH
 ROW = template.CELL_HEIGHT
 MARGIN_X = 12 * SITE  # room for the pins and the power straps between die and core
 MARGIN_Y = 2 * ROW
+TGO_HALO = 1.0        # um: an hv cell's ThickGateOx past its side, kept free of lv gates below
 FLAVOUR_GAP = 4       # empty sites between lv and hv cells in the VDDL row (NW.b: lv NWell
                       # reaches 0.39 um, hv 0.77 um past the cell edge)
 UTILISATION = 0.40    # of the VDD rows: low, so global routing of a small block is easy
@@ -436,8 +443,12 @@ def floorplan(b: Block, macros: dict[str, tuple[float, float, str]]) -> dict[str
         if fill is None:
             raise ValueError("a VDDL block pin needs a VDDL fill cell in the row")
         pin_x = round(fill[2] + _sites(macros[fill[1]][0]) * SITE / 2, 3)
+    # hv row cells' ThickGateOx reaches over the shared VSS rail into the row below (TGO.b,
+    # TGO.d against lv gates): no VDD logic under them, TGO_HALO to either side
+    shadow = [(round(e[2] - TGO_HALO, 3), round(e[2] + width(e[0]) * SITE + TGO_HALO, 3)) for e in row
+              if by_name[e[0]].cell.flavour != "lv" and by_name[e[0]].cell.row_cell]
     return {"die": [round(v, 3) for v in die], "core": [round(v, 3) for v in core],
-            "rows": nrows + 1, "vddl_row": row, "vddl_bridges": bridges,
+            "rows": nrows + 1, "vddl_row": row, "vddl_bridges": bridges, "tgo_shadow": shadow,
             "rows_removed_above": extra_rows, "vddl_end": round(x, 3), "vddl_pin_x": pin_x}
 
 

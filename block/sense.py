@@ -3,7 +3,13 @@ in ngspice over temperature and corner; ring frequency, counter check, fit T = b
 
     python -m block.sense                 # full sweep -> build/block/sense/results.json
     python -m block.sense --quick         # tt at -40, 27, 125 C
+    python -m block.sense --counters      # the whole block, counters included (slow; see below)
     python -m block.sense --plot          # results.json -> build/block/sense/fit.png
+
+By default the front end is simulated (``front_end``: header, ring, converter and clock
+buffers; the counters' devices removed, their clock-pin capacitance kept): the whole block's
+run stops "timestep too small" inside the counter flops at some points, and its counts take
+spurious toggles (open, reports/block.md); the ring does not depend on the counters.
 
 What one point simulates (the extracted netlist, flat, every device and every Magic
 capacitance, `ext2spice cthresh 0`):
@@ -169,6 +175,52 @@ def merge_parallel(lines: list[str]) -> tuple[list[str], int]:
     return rest + merged, len(merged)
 
 
+SUPPLY_NETS = {"VDD", "VSS", "VDDL", "0"}
+COUNTER_SOURCES = ("RINGCLK", "REFCLK", "RESET_B")
+
+
+def front_end(lines: list[str], clk_pin_cap: float) -> tuple[list[str], int]:
+    """The sensor without its counters: header, ring, converter and clock buffers.
+
+    Every device in the forward cone of the counters' inputs (gates on RINGCLK, REFCLK or
+    RESET_B, then the nets their channels touch, to a fixed point) is removed; a capacitor to
+    a removed net goes to VSS instead, and RINGCLK keeps the first flop's clock-pin
+    capacitance (``clk_pin_cap``, from our Liberty). Used where the full block's ngspice run
+    stops in the counters ("timestep too small" at a flop node) to measure the ring, which
+    does not depend on them. Returns the lines and the number of devices removed."""
+    devs = []
+    for ln in lines:
+        if ln.startswith("X"):
+            d, g, s_ = ln.split()[1:4]
+            devs.append((ln, d, g, s_))
+    removed_nets: set[str] = set()
+    removed: set[str] = set()
+    frontier = set(COUNTER_SOURCES)
+    while frontier:
+        new: set[str] = set()
+        for ln, d, g, s_ in devs:
+            if ln in removed:
+                continue
+            if g in frontier or d in removed_nets or s_ in removed_nets:
+                removed.add(ln)
+                new |= {n for n in (d, s_) if n not in SUPPLY_NETS and n not in COUNTER_SOURCES}
+        frontier = new - removed_nets
+        removed_nets |= new
+    out = []
+    for ln in lines:
+        if ln in removed:
+            continue
+        if ln.startswith("C"):
+            name, a, b, val = ln.split()[:4]
+            a, b = ("VSS" if a in removed_nets else a), ("VSS" if b in removed_nets else b)
+            if a == b:
+                continue
+            ln = f"{name} {a} {b} {val}"
+        out.append(ln)
+    out.append(f"Cclkpin RINGCLK VSS {clk_pin_cap:.4g}")
+    return out, len(removed)
+
+
 # ---------------------------------------------------------------- expectations
 
 def _header_table() -> dict[str, dict[int, float]]:
@@ -218,13 +270,14 @@ def periods_wanted(f: float) -> int:
 # ---------------------------------------------------------------- one point
 
 def deck(netlist: Path, corner: str, temp: float, tstop: float, data: str,
-         tmax: float | None = None, extra: str = "") -> str:
+         tmax: float | None = None, extra: str = "", counters: bool = True) -> str:
     v0 = vddl_start(corner, temp)
     ref = ["0 1.2"]
     for k in range(REF_EDGES):
         t = 10e-9 + k * 10e-9
         ref += [f"{t:.4g} 1.2", f"{t + 0.1e-9:.4g} 0", f"{t + 5e-9:.4g} 0", f"{t + 5.1e-9:.4g} 1.2"]
-    cnt = " ".join(f"v(RCNT_{i})" for i in range(BITS)) + " " + " ".join(f"v(FCNT_{i})" for i in range(BITS))
+    cnt = (" ".join(f"v(RCNT_{i})" for i in range(BITS)) + " " + " ".join(f"v(FCNT_{i})" for i in range(BITS))
+           if counters else "")
     tstep = tstop / 4000
     return (f"* {TOP} extracted, {corner} {temp} C\n" + spice.corner_includes(corner)
             + f".include '{Path(netlist).resolve()}'\n.temp {temp}\n.options gmin=1e-18 method=gear {extra}\n"
@@ -266,17 +319,19 @@ def _index_at(t: list[float], x: float) -> int:
 
 
 def analyse(path: Path) -> dict[str, Any]:
-    names = ["v(VDDL)", "v(RINGA)", "v(RINGCLK)", "i(Vdd)"] + [f"v(RCNT_{i})" for i in range(BITS)] \
-        + [f"v(FCNT_{i})" for i in range(BITS)]
+    counters = "v(RCNT_0)" in path.read_text()[:4000].split("\n", 1)[0]
+    names = ["v(VDDL)", "v(RINGA)", "v(RINGCLK)", "i(Vdd)"] + ([f"v(RCNT_{i})" for i in range(BITS)]
+                                                              + [f"v(FCNT_{i})" for i in range(BITS)]) * counters
     cols = spice.read_wrdata(path, names)
     t = cols["time"]
     half = [v / 2 for v in cols["v(VDDL)"]]
     rises = [x for x in _crossings(t, cols["v(RINGA)"], half, True) if x > T_EN]
     res: dict[str, Any] = {"t_end": t[-1], "ring_rises": len(rises)}
     # the reference counter
-    k_ref = _index_at(t, 100e-9)
-    res["fcnt"] = _word(cols, "FCNT", k_ref)
-    res["fcnt_end"] = _word(cols, "FCNT", len(t) - 1)
+    if counters:
+        k_ref = _index_at(t, 100e-9)
+        res["fcnt"] = _word(cols, "FCNT", k_ref)
+        res["fcnt_end"] = _word(cols, "FCNT", len(t) - 1)
     # the ring counter, at every falling edge of the converted ring
     falls = [x for x in _crossings(t, cols["v(RINGCLK)"], VDD / 2, False) if x > T_EN]
     res["ringclk_falls"] = len(falls)
@@ -297,6 +352,8 @@ def analyse(path: Path) -> dict[str, Any]:
         res["f_hz"] = math.nan
     res["vddl_end"] = cols["v(VDDL)"][-1]
     res["ringa_end"] = cols["v(RINGA)"][-1]
+    if not counters:
+        return res
     seen, bad = [], []
     per = (1 / res["f_hz"]) if res["f_hz"] == res["f_hz"] else 1e-6
     for n, x in enumerate(falls, 1):
@@ -314,11 +371,11 @@ def analyse(path: Path) -> dict[str, Any]:
 
 
 def run_point(netlist: Path, corner: str, temp: float, periods: int | None = None,
-              attempts: int = 3) -> dict[str, Any]:
+              attempts: int = 3, counters: bool = True) -> dict[str, Any]:
     """Simulate one point. Too few ring edges: a four times longer window. An ngspice abort
     ("timestep too small" at a flop node, seen on one CI host at 75 and 100 C but not on
     others): the same window with a step limit half as long; every abort stays recorded."""
-    name = f"sense_{corner}_{temp:+d}".replace("+", "p").replace("-", "m")
+    name = (f"sense_{corner}_{temp:+d}" + ("" if counters else "_front")).replace("+", "p").replace("-", "m")
     f0 = f_guess(corner, temp)
     n = periods or periods_wanted(f0)
     tstop = (n + 2.5) / f0
@@ -330,7 +387,7 @@ def run_point(netlist: Path, corner: str, temp: float, periods: int | None = Non
         err = None
         try:
             spice.run_deck(deck(netlist, corner, temp, tstop, "wave.txt", tmax=tmax,
-                                extra=f"reltol={RELTOL}"), name, timeout=3000)
+                                extra=f"reltol={RELTOL}", counters=counters), name, timeout=3000)
         except spice.SpiceError as e:  # recorded with the point, never dropped
             err = [ln for ln in str(e).splitlines() if "timestep" in ln.lower() or "error" in ln.lower()][-4:]
             errors.append(err)
@@ -342,7 +399,7 @@ def run_point(netlist: Path, corner: str, temp: float, periods: int | None = Non
             tmax /= 2
         else:
             tstop *= 4
-    res.update({"corner": corner, "temp_c": temp, "vdd": VDD, "vddl_start": vddl_start(corner, temp),
+    res.update({"corner": corner, "temp_c": temp, "vdd": VDD, "counters": counters, "vddl_start": vddl_start(corner, temp),
                 "tstop_s": tstop, "tmax_s": tmax, "spice_errors_before": errors[:-1] if res["spice_error"] else errors,
                 "sim_s": round(time.time() - t0, 1)})
     return res
@@ -363,20 +420,30 @@ def fit(points: list[dict[str, Any]]) -> dict[str, Any]:
 
 
 def sweep(points: list[tuple[str, int]], gds: Path | None = None, workers: int = 4,
-          periods: int | None = None, attempts: int = 3) -> dict[str, Any]:
+          periods: int | None = None, attempts: int = 3, counters: bool = True) -> dict[str, Any]:
+    """Extract the routed sensor and simulate ``points``; ``counters=False`` simulates the
+    front end alone (front_end: header, ring, converter, clock buffers)."""
     OUT.mkdir(parents=True, exist_ok=True)
     gds = gds or BUILD / "sensor" / "sensor.gds"
     t0 = time.time()
     spc = extract(gds, OUT / "pex")
     t_ext = time.time() - t0
     net, info = prepare(spc)
+    if not counters:
+        from cellkit.char import results
+        clk_cap = results.load("tt_1p20V_27C")["cells"]["lhc_dfrn_1"]["pins"]["CLK"]["rise_capacitance"]
+        lines, info["front_end_removed_devices"] = front_end(net.read_text().splitlines(), clk_cap)
+        net = net.with_name(f"{TOP}_front.spice")
+        net.write_text("\n".join(lines) + "\n")
     with ThreadPoolExecutor(max_workers=workers) as ex:
-        res = list(ex.map(lambda cp: run_point(net, *cp, periods=periods, attempts=attempts), points))
+        res = list(ex.map(lambda cp: run_point(net, *cp, periods=periods, attempts=attempts,
+                                               counters=counters), points))
     out: dict[str, Any] = {"gds": str(gds), "extract_s": round(t_ext, 1), "netlist": info,
                            "points": res, "fits": {}}
     for corner in sorted({p["corner"] for p in res}):
-        pts = sorted((p for p in res if p["corner"] == corner and p["f_hz"] == p["f_hz"]),
-                     key=lambda p: p["temp_c"])
+        # a point whose ngspice run stopped is not a measurement (its last attempt's partial wave)
+        pts = sorted((p for p in res if p["corner"] == corner and p["f_hz"] == p["f_hz"]
+                      and not p["spice_error"]), key=lambda p: p["temp_c"])
         if len(pts) >= 2:
             out["fits"][corner] = fit(pts)
     out["total_s"] = round(time.time() - t0, 1)
@@ -390,8 +457,8 @@ def plot(results: Path, png: Path) -> None:
     r = json.loads(results.read_text())
     fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(10, 4))
     for corner, mk in (("tt", "o"), ("ss", "v"), ("ff", "^")):
-        pts = sorted((p for p in r["points"] if p["corner"] == corner and p["f_hz"] == p["f_hz"]),
-                     key=lambda p: p["temp_c"])
+        pts = sorted((p for p in r["points"] if p["corner"] == corner and p["f_hz"] == p["f_hz"]
+                      and not p["spice_error"]), key=lambda p: p["temp_c"])
         if not pts:
             continue
         ax1.semilogy([p["temp_c"] for p in pts], [p["f_hz"] for p in pts], mk + "-", label=corner)
@@ -412,6 +479,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--quick", action="store_true", help="tt at -40, 27, 125 C only")
     ap.add_argument("--plot", action="store_true", help="plot build/block/sense/results.json")
     ap.add_argument("--workers", type=int, default=4)
+    ap.add_argument("--counters", action="store_true", help="the whole block, counters included")
     args = ap.parse_args(argv)
     if args.plot:
         plot(OUT / "results.json", OUT / "fit.png")
@@ -420,11 +488,14 @@ def main(argv: list[str] | None = None) -> int:
     pts = [("tt", t) for t in (TEMPS_CORNER if args.quick else TEMPS_TT)]
     if not args.quick:
         pts += [(c, t) for c in ("ss", "ff") for t in TEMPS_CORNER]
-    r = sweep(pts, workers=args.workers)
-    (OUT / ("quick.json" if args.quick else "results.json")).write_text(json.dumps(r, indent=1) + "\n")
+    r = sweep(pts, workers=args.workers, counters=args.counters)
+    name = ("quick" if args.quick else "results") + ("_counters" if args.counters else "")
+    (OUT / f"{name}.json").write_text(json.dumps(r, indent=1) + "\n")
     for p in r["points"]:
         print(f"{p['corner']} {p['temp_c']:+4d} C  f={p['f_hz']:.4g} Hz  rises={p['ring_rises']} "
-              f"rcnt_end={p['rcnt_end']} errors={p['rcnt_errors'][:3]} fcnt={p['fcnt']} sim={p['sim_s']} s")
+              f"VDDL {p['vddl_start']:.3f} -> {p.get('vddl_last')} rcnt_end={p.get('rcnt_end')} "
+              f"errors={p.get('rcnt_errors', [])[:3]} fcnt={p.get('fcnt')} abort={p['spice_error']} "
+              f"sim={p['sim_s']} s")
     print(json.dumps(r["fits"], indent=1))
     return 0
 

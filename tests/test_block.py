@@ -108,31 +108,39 @@ def test_lvs_catches_a_swap(blocks: dict[str, dict[str, Any]], tmp_path: Path) -
 
 # ---------------------------------------------------------------- sensing after extraction
 
-# 75/100/125 C: the points a CI run can simulate in minutes (the ring is slow below: 27 C
-# needs ~1 ms, -20 C ~0.1 s simulated). -40 C is out of range: VDDL collapses (the lv
-# converter input leaks ~2x the header current, reports/block.md). 75 C (ngspice stops,
-# "timestep too small" at a counter flop) and 100 C (spurious counts) fail today: open defects.
-SENSE_TEMPS = (75, 100, 125)
+# The extracted front end (block.sense.front_end: header, ring, converter, clock buffers; the
+# counters' devices removed, their clock-pin capacitance kept) at tt 0..125 C. The full block's
+# ngspice run stops "timestep too small" inside the counters at some points and their counts
+# take spurious toggles (open, issue 6, reports/block.md), so counting is not claimed here.
+# Below 0 C the front end fails: at -40 C VDDL collapses (the lv converter input leaks ~2x the
+# header's current), at -20 C ngspice stops. Measured: 137 Hz (0 C) .. 1.1 MHz (125 C).
+SENSE_TEMPS = (0, 27, 50, 75, 100, 125)
 
 
 @pytest.fixture(scope="module")
 def sensed() -> dict[str, Any]:
     """The routed sensor block (placed and merged here if the block fixture has not run),
-    extracted by Magic and simulated at tt SENSE_TEMPS (block.sense: VDDL started at the
-    header's equilibrium, a few ring periods per point; an ngspice abort is retried once with half the step limit)."""
+    extracted by Magic, its front end simulated at tt SENSE_TEMPS (block.sense: VDDL started
+    at the header's equilibrium, four expected ring periods; an ngspice abort is retried once
+    with half the step limit)."""
     from block import sense
     gds = run.BUILD / "sensor" / "sensor.gds"
     if not gds.exists():
         run.run("sensor", do_check=False)
     t0 = time.time()
-    r = sense.sweep([("tt", t) for t in SENSE_TEMPS], gds, workers=3, periods=4, attempts=2)
+    r = sense.sweep([("tt", t) for t in SENSE_TEMPS], gds, workers=3, periods=4, attempts=2,
+                    counters=False)
     for p in r["points"]:
         print(f"\ntt {p['temp_c']:+d} C: f {p['f_hz']:.4g} Hz, rises {p['ring_rises']}, ringclk falls "
-              f"{p.get('ringclk_falls')}, RCNT {p.get('rcnt_end')}, FCNT {p.get('fcnt')}, "
-              f"VDDL end {p.get('vddl_end')}, error {p.get('spice_error')}, earlier aborts "
-              f"{p.get('spice_errors_before')}, {p['sim_s']} s")
+              f"{p.get('ringclk_falls')}, VDDL {p.get('vddl_start')} -> {p.get('vddl_last')}, "
+              f"error {p.get('spice_error')}, earlier aborts {p.get('spice_errors_before')}, {p['sim_s']} s")
     print(f"sensing: {time.time() - t0:.0f} s; fits {r['fits']}")
     return r
+
+
+def test_front_end_has_no_counter(sensed: dict[str, Any]) -> None:
+    """The front end lost exactly the 16 counter flops (30 devices each) and nothing else."""
+    assert sensed["netlist"]["front_end_removed_devices"] == 16 * 30, sensed["netlist"]
 
 
 def test_sensed_ring_oscillates_and_rises(sensed: dict[str, Any]) -> None:
@@ -142,20 +150,23 @@ def test_sensed_ring_oscillates_and_rises(sensed: dict[str, Any]) -> None:
     assert all(b > a for a, b in zip(f, f[1:])), f"not monotonic: {f}"
 
 
-def test_sensed_hot_point_converts(sensed: dict[str, Any]) -> None:
-    """At 125 C the converter delivers a full-swing falling edge every ring period; VDDL stays
-    within 25 mV of the header's equilibrium. (The ring counter in the extracted block still
-    takes spurious toggles at 75-125 C: counting after extraction is open in issue 6 and
-    reports/block.md, so no test claims it.)"""
-    p = next(p for p in sensed["points"] if p["temp_c"] == 125)
-    assert p["ringclk_falls"] >= 4 and p["ringclk_falls"] >= p["ring_rises"], p
-    assert abs(p["vddl_last"] - p["vddl_start"]) < 0.025, (p["vddl_start"], p["vddl_last"])
+def test_sensed_converter_follows(sensed: dict[str, Any]) -> None:
+    """At every temperature the converter (through the clock buffers) delivers a full-swing
+    falling edge every ring period, and VDDL stays inside the header's stated tt band
+    (sensor/design.json); at 125 C within 25 mV of the header's equilibrium. (Colder, the
+    converter's input leakage pulls it down further: 33 mV at 0 C, collapse at -40 C.)"""
+    band = json.loads((run.REPO / "sensor" / "design.json").read_text())["vddl_band_v"]["tt"]
+    for p in sensed["points"]:
+        assert p["ringclk_falls"] >= p["ring_rises"] - 1 >= 2, p
+        assert band[0] <= p["vddl_last"] <= band[1], (p["temp_c"], p["vddl_last"], band)
+    hot = next(p for p in sensed["points"] if p["temp_c"] == 125)
+    assert abs(hot["vddl_last"] - hot["vddl_start"]) < 0.025, (hot["vddl_start"], hot["vddl_last"])
 
 
 def test_sensed_fit_residual(sensed: dict[str, Any]) -> None:
-    """T = b/(ln f - a) over the three points: residual within 3 K (schematic study: 2.6 K
-    over eight points)."""
+    """T = b/(ln f - a) over the six points: residual within 1 K (measured 0.33 K; the
+    schematic study: 2.6 K over eight points down to -40 C)."""
     fi = sensed["fits"].get("tt")
     assert fi is not None and len(fi["resid_k"]) == len(SENSE_TEMPS), sensed["fits"]
-    assert fi["b"] < 0 and fi["max_abs_resid_k"] < 3.0, fi
+    assert fi["b"] < 0 and fi["max_abs_resid_k"] < 1.0, fi
 

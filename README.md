@@ -235,9 +235,14 @@ GDS with KLayout and checks them with the kit DRC and LVS (`make block`, report 
 [reports/block.md](reports/block.md)).
 
 Sensing after extraction (`make block-sense`, `block/sense.py`: Magic extraction of the
-routed block, ngspice with VDDL started at the header's equilibrium): the extracted ring
-runs at about half the schematic frequency and rises monotonically over 75-125 C at tt
-(55.6 kHz, 254 kHz, 964 kHz), the converter gives full-swing edges. Open (issue 6): the
-ring counter in the extracted block takes spurious toggles, and below about -20 C VDDL
-collapses because the converter's thin-oxide input gate leaks more (72 fA at -40 C) than
-the header supplies (47 fA): -40 C needs thick-oxide converter inputs or a wider header.
+routed block, ngspice with VDDL started at the header's equilibrium). The front end (header,
+ring, converter, clock buffers; the counters removed, their clock-pin load kept) rises
+monotonically at tt from 137 Hz at 0 C through 1.90 kHz (27 C), 12.1 kHz, 66.9 kHz, 297 kHz to
+1.12 MHz at 125 C; T = b/(ln f - a) fits with a = 33.56, b = -7815 K and a residual within
+0.33 K at all six points (plot: [reports/sense_fit.png](reports/sense_fit.png)). ss: 523 Hz
+(27 C) to 418 kHz (125 C); ff: 7.1 kHz to 3.15 MHz. Open (issue 6): below 0 C it fails (at
+-40 C VDDL collapses: the converter's thin-oxide input gate leaks 72 fA against the
+header's 47 fA; at -20 C and ss -40 C ngspice stops), and the whole block's ring counter takes
+spurious toggles (a flop changes state with its clock still) and stops ngspice at some points,
+so counting after extraction is not claimed. `tests/test_block.py` checks the front end at
+tt 0-125 C (six points, ~1 min).

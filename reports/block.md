@@ -26,8 +26,23 @@ blocks in CI). Outputs go to `build/block/<block>/` and none of them is committe
    from our GDS (`macro_resolution_mode = 2`) into `build/block/<block>/<block>.gds`.
 5. Kit `run_drc.py --no_density` (flat), kit `run_lvs.py` (deep: our cells stay circuits and
    match the schematic's subckts by name). `block/lvs.py` lists what did not match.
-6. OpenSTA (`block/sta.tcl`) per Liberty corner when `lib/leakheader_cellkit_<corner>.lib`
-   exist (not yet: step reports "skipped").
+6. OpenSTA (`block/sta.tcl`) at every Liberty corner (all five are committed). The 1.2 V
+   ports are timed against a 20 ns clock (the counters' first flops are the clock pins); the
+   VDDL-domain ports (`block/run.py vddl_ports`: inputs into VDDL cells or a converter input,
+   outputs of VDDL cells) belong to the free-running ring, which has no clock: they get a
+   virtual clock asynchronous to the 1.2 V one and their longest path is reported, not
+   checked. In the every-cell block the converter's output is a pin of its own, not the
+   start of the 1.2 V chain: at -40 C its edge takes 40-200 ns, far beyond the 1.2 V cells'
+   slew tables, and OpenSTA carried the extrapolated slew (816 ns at the AOI21) into every
+   1.2 V path after it. Measured (every-cell block, `tests/test_block.py`):
+
+   | corner | 1.2 V WNS (ns, 20 ns clock) | WHS (ns) | longest VDDL path |
+   |---|---:|---:|---:|
+   | tt 1.20 V 27 C | 9.52 | 0.021 | 76.6 us |
+   | tt 1.20 V -40 C | 9.53 | 0.021 | 56.1 ms |
+   | tt 1.20 V 125 C | 9.51 | 0.024 | 156 ns |
+   | ss 1.08 V 125 C | 9.24 | 0.035 | 439 ns |
+   | ff 1.32 V -40 C | 9.69 | 0.014 | 5.47 ms |
 
 ## Placement rules used
 
@@ -44,6 +59,13 @@ blocks in CI). Outputs go to `build/block/<block>/` and none of them is committe
   block pin: a Metal2 special wire from the top die edge onto the line of a VDDL fill cell.
 - Rows are cut 1 um below the header: its ThickGateOx reaches past its edge (TGO.b/TGO.d with
   a cell in the row below).
+- The row below the hv VDDL cells is a placement blockage over their width plus 1 um
+  (`TGO_HALO`): their ThickGateOx reaches over the shared VSS rail, and a 1.2 V buffer placed
+  there gave TGO.b/TGO.d (found when the clock buffers below were added). Fills still go
+  there (no gates).
+- Sensor: two `lhc_buf_2` between the converter and the ring counter (`ckbuf0/1`), to give the
+  toggle flops a sharp clock: the converter's extracted output edge is hundreds of ns
+  (reports/prepost.md). This did not remove the spurious counts below.
 
 ## Results (this machine, 8 cores under load; two blocks side by side)
 
