@@ -207,3 +207,44 @@ takes spurious toggles at every temperature, and at 125 C this time too (the ear
 with a different window counted 1..7 exactly), so the counter failure depends on where the
 time steps fall: a marginal circuit or a numerical one, not settled. The 75 C point ran this
 time and stopped in the earlier run (window 4 vs 6.5 periods): same instability.
+
+## Front end after extraction (this session; `python -m block.sense`, default)
+
+The whole block's run is dominated and broken by the counters, so `block.sense` now simulates
+the extracted front end by default (`front_end`: the forward cone of RINGCLK, REFCLK and
+RESET_B removed, 480 devices = 16 flops x 30; capacitors to removed nets go to VSS; RINGCLK
+keeps the flop's CLK pin capacitance from our Liberty, 2.4 fF). Sensor as now built: 27
+instances (ring, header, converter, two lhc_buf_2 clock buffers, 16 flops), kit DRC 0, LVS
+match. Each point takes seconds to minutes instead of minutes to hours.
+
+| corner | T (C) | f (Hz) | VDDL start -> last period (V) | converter falls / ring rises | P (W) |
+|---|---:|---:|---|---|---:|
+| tt | -40 | - | 0.247 -> 0.107 (collapse) | 0 / 0 | - |
+| tt | -20 | (ngspice stopped) | 0.272 -> - | - | - |
+| tt | 0 | 137 | 0.296 -> 0.265 | 3 / 4 | 8.7e-8 |
+| tt | 27 | 1.90e3 | 0.329 -> 0.309 | 10 / 10 | 2.1e-7 |
+| tt | 50 | 1.21e4 | 0.357 -> 0.341 | 12 / 11 | 4.7e-7 |
+| tt | 75 | 6.69e4 | 0.389 -> 0.374 | 13 / 13 | 9.8e-7 |
+| tt | 100 | 2.97e5 | 0.423 -> 0.409 | 43 / 42 | 1.9e-6 |
+| tt | 125 | 1.12e6 | 0.464 -> 0.448 | 48 / 47 | 3.3e-6 |
+| ss | -40 | (ngspice stopped) | 0.267 -> - | - | - |
+| ss | 27 | 523 | 0.352 -> 0.342 | 4 / 4 | 2.8e-7 |
+| ss | 125 | 4.18e5 | 0.487 -> 0.474 | 1 / 71 (converter lost) | 1.3e-7 |
+| ff | -40 | - | 0.220 -> 0.052 (collapse) | 0 / 0 | - |
+| ff | 27 | 7.12e3 | 0.306 -> 0.274 | 13 / 13 | 2.3e-7 |
+| ff | 125 | 3.15e6 | 0.454 -> 0.433 | 45 / 45 | 3.9e-6 |
+
+Fit T = b/(ln f - a), tt 0..125 C (six points): a = 33.56, b = -7815 K, residuals -0.28,
++0.32, +0.33, -0.03, -0.26, -0.14 K (plot: reports/sense_fit.png, `make block-sense-plot`).
+Six points, not the issue's eight: -20 and -40 C fail. ss at 125 C: the converter fell once
+and then stayed low for 70 ring periods (VDD 1.2 V at ss: its leakage-limited pull-up loses
+to the hv-corner ring's 0.47 V swing); not understood.
+
+Power at 27 C (tt, front end, I(VDD) x 1.2 V averaged over the measured periods): 0.21 uW,
+nearly all the converter's crowbar in its slow edges (header and ring draw 57 pW in the
+schematic study). Conversion time for a stated resolution: with the tt fit, d(ln f)/dT =
+-b/T^2 = 8.7 %/K at 27 C; counting the ring for a window t gives N = f t counts, so 1 K needs
+N >= 1/0.087 = 11.5 counts: 6 ms at 27 C (1.9 kHz), 0.084 s at 0 C (137 Hz), 10 us at 125 C;
+0.1 K needs ten times that. OpenFASOC's sky130 sensor (reference doc, section 8) reports
+1854 um^2 and 0.94 nW; ours is 0.106 mm^2 (the 1000-finger header) and 0.21 uW at 27 C, both
+far larger; its published error over -20..100 C is not in the reference text we have.
