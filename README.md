@@ -160,13 +160,16 @@ committed file, and re-simulates one arc per cell at every corner against the Li
 (within 10 %; a copy with one delay halved must fail). `python -m cellkit.char --corners C`
 re-runs a corner; `LHC_SPICE_REUSE=1` reuses decks that already ran in `build/spice`.
 
-Time of a full characterisation (all cells, five corners, `-j` ngspice processes): measured
-with finished decks reused where a deck was unchanged, 1094 s for the four non-typical corners
-on 6 processes (149-601 s a corner; tt -40 C is the slowest: the hv ring cells at 0.247 V
-switch in ms) plus 129 s for the flop's constraints at tt 27 C. A cold run scales with the
-cores: the flop's 196 table decks and the constraint bisections are most of it; on 2 cores
-expect about three times the 6-process figure. Characterisation is not part of CI: CI checks
-the committed results (regenerate-and-compare, one-arc re-simulation).
+Time of a full characterisation (all cells, one deck per table point plus the flop's
+constraint bisections, about 1380 ngspice runs a corner): measured cold on 2 cores
+(`taskset -c 0,1`, `-j 2`, tt 125 C, on a machine loaded by other jobs): 1355 of the 1381
+decks in 93 min, so about 1.6 h a corner and 8 h for the five on 2 cores. On 6 processes,
+with unchanged decks reused (`LHC_SPICE_REUSE=1`), the four non-typical corners took 1094 s
+(149-601 s a corner; tt -40 C is the slowest: the hv ring cells at 0.247 V switch in ms) and
+the flop's constraints at tt 27 C 129 s. A cold run on 8 cores was not measured; the work is
+a flat list of independent decks, so expect about a quarter of the 2-core time (2 h).
+Characterisation is not part of CI: CI checks the committed results (regenerate-and-compare,
+one-arc re-simulation at every corner).
 
 Pre-layout against extracted: `python -m cellkit.char.prepost` simulates each cell's first arc
 on its hand-written CDL and on the Magic extraction of its layout, same bench, same point
