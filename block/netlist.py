@@ -177,9 +177,10 @@ def sensor(lib: dict[str, LibCell]) -> Block:
         # STAND-IN until the converter lands: a 1.2 V inverter (same A -> Y shape, no level shift)
         conv = pick(lib, "inv", "VDD")
         b.notes.append(f"STAND-IN: no lsconv cell yet; {conv.name} in its place")
-    # the converter's output edge is leakage-limited (hundreds of ns after extraction, lib/
-    # prepost): two 1.2 V buffers sharpen it before the toggle flops, which race through
-    # (both latches open) on a slow clock ramp
+    # the converter's output edge is leakage-limited (hundreds of ns after extraction,
+    # reports/prepost.md): two 1.2 V buffers sharpen it before the toggle flops, for which a
+    # slow clock ramp is a race-through risk (they did not remove the spurious counts of the
+    # extracted block, reports/block.md)
     b.add("conv", conv, A=nodes[-1], Y="convout")
     buf = pick(lib, "buf", "VDD")
     b.add("ckbuf0", buf, A="convout", Y="ckbuf")

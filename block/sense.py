@@ -319,7 +319,8 @@ def _index_at(t: list[float], x: float) -> int:
 
 
 def analyse(path: Path) -> dict[str, Any]:
-    counters = "v(RCNT_0)" in path.read_text()[:4000].split("\n", 1)[0]
+    with path.open() as fh:
+        counters = "v(RCNT_0)" in fh.readline().split()  # a front-end wave has no counters
     names = ["v(VDDL)", "v(RINGA)", "v(RINGCLK)", "i(Vdd)"] + ([f"v(RCNT_{i})" for i in range(BITS)]
                                                               + [f"v(FCNT_{i})" for i in range(BITS)]) * counters
     cols = spice.read_wrdata(path, names)
@@ -327,8 +328,7 @@ def analyse(path: Path) -> dict[str, Any]:
     half = [v / 2 for v in cols["v(VDDL)"]]
     rises = [x for x in _crossings(t, cols["v(RINGA)"], half, True) if x > T_EN]
     res: dict[str, Any] = {"t_end": t[-1], "ring_rises": len(rises)}
-    # the reference counter
-    if counters:
+    if counters:  # the reference counter
         k_ref = _index_at(t, 100e-9)
         res["fcnt"] = _word(cols, "FCNT", k_ref)
         res["fcnt_end"] = _word(cols, "FCNT", len(t) - 1)
