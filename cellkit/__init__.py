@@ -1,1 +1,11 @@
 """leakheader-cellkit: parameterised IHP SG13G2 cells for leakage-header temperature sensors."""
+
+
+def cpu_count() -> int:
+    """CPUs this process may run on (its affinity mask, e.g. under ``taskset`` or a CI
+    runner's cgroup), not the host's count that ``os.cpu_count()`` gives."""
+    import os
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:  # not on Linux
+        return os.cpu_count() or 1

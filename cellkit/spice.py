@@ -24,6 +24,7 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import Sequence
+from . import cpu_count
 
 PDK_NAME = "ihp-sg13g2"
 CORNERS = ("tt", "ss", "ff")
@@ -122,11 +123,11 @@ def run_many(decks: Sequence[tuple[str, str]], workers: int | None = None,
              timeout: float = 600.0, strict: bool = False) -> list[dict[str, float]]:
     """Run ``(text, name)`` decks in parallel ngspice processes, results in input order.
 
-    ``workers`` defaults to ``os.cpu_count()``. With ``strict=False`` a failing deck gives
+    ``workers`` defaults to ``cellkit.cpu_count()``. With ``strict=False`` a failing deck gives
     ``{"error": nan, "_message": ...}`` instead of raising, so one bad point does not
     lose a whole sweep.
     """
-    n = workers or os.cpu_count() or 1
+    n = workers or cpu_count() or 1
     with ThreadPoolExecutor(max_workers=n) as ex:  # each worker waits on its own ngspice process
         if strict:
             return list(ex.map(lambda it: run_deck(it[0], it[1], timeout), decks))

@@ -9,10 +9,10 @@ import argparse
 import hashlib
 import json
 import math
-import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from cellkit import cpu_count
 from sensor import bench
 from sensor.bench import Header, Ring
 
@@ -59,7 +59,7 @@ def ring_curve(r: Ring, corner: str, temp: float, grid: list[float], tag: str) -
 def ring_table(r: Ring, corners: list[str], temps: list[float], grid: list[float], tag: str,
                workers: int | None = None) -> dict[str, dict[str, dict[str, list[float]]]]:
     jobs = [(c, t) for c in corners for t in temps]
-    with ThreadPoolExecutor(workers or os.cpu_count() or 1) as ex:
+    with ThreadPoolExecutor(workers or cpu_count() or 1) as ex:
         res = list(ex.map(lambda j: ring_curve(r, j[0], j[1], grid, tag), jobs))
     out: dict[str, dict[str, dict[str, list[float]]]] = {}
     for (c, t), rc in zip(jobs, res):
@@ -76,7 +76,7 @@ def header_table(h: Header, corners: list[str], temps: list[float], vdds: list[f
     fl = "" if fault is None else f"_f{fault[0]}{fault[1]}"
     def run(j: tuple[str, float, float]) -> list[float]:
         return bench.header_iv(hs, j[0], j[1], j[2], grid, f"hiv_{h.label()}{fl}_{j[0]}_{j[1]:g}_{j[2]:g}")
-    with ThreadPoolExecutor(workers or os.cpu_count() or 1) as ex:
+    with ThreadPoolExecutor(workers or cpu_count() or 1) as ex:
         res = list(ex.map(run, jobs))
     return {f"{c}/{t:g}/{v:g}": r for (c, t, v), r in zip(jobs, res)}
 

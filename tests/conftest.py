@@ -13,6 +13,7 @@ os.environ["PDK"] = "ihp-sg13g2"  # the kit decks and ngspice need it; the machi
 
 from verify import library  # noqa: E402
 from verify.drc import run_drc  # noqa: E402
+from cellkit import cpu_count  # noqa: E402
 
 BUILD = Path(__file__).resolve().parent.parent / "build" / "test"
 
@@ -33,7 +34,7 @@ def library_run(build_dir: Path) -> dict:
     with ThreadPoolExecutor(max_workers=2) as pool:
         drc_all = pool.submit(run_drc, gds, "LHC_ALL", out / "drc_all")
         drc_abut = pool.submit(run_drc, gds, "LHC_ABUT", out / "drc_abut")
-        lvs = library.check_lvs(gds, cases, out, max(1, (os.cpu_count() or 2) - 1))
+        lvs = library.check_lvs(gds, cases, out, max(1, (cpu_count() or 2) - 1))
         result = {"gds": gds, "cases": cases, "groups": groups, "lvs": lvs,
                   "drc_all": drc_all.result(), "drc_abut": drc_abut.result(), "out": out}
     print(f"library sweep: {len(cases)} cells checked in {time.time() - t0:.0f} s")

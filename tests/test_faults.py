@@ -12,7 +12,6 @@ Damaged copies are written under build/faults/.
 """
 from __future__ import annotations
 
-import os
 import re
 import sys
 import time
@@ -23,7 +22,7 @@ from typing import Any, Callable
 import klayout.db as kdb
 import pytest
 
-from cellkit import tech, template
+from cellkit import cpu_count, tech, template
 from cellkit.cells import REGISTRY, variants
 from verify import extract, lefcheck, truth
 from verify.drc import place_library, run_drc, violation_items
@@ -34,7 +33,7 @@ from verify.schematic import render
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 import faults  # noqa: E402
 
-JOBS = max(2, os.cpu_count() or 2)
+JOBS = max(2, cpu_count() or 2)
 DRC_CASES = 3  # M1.b damage in this many different cells (one DRC run for all)
 
 

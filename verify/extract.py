@@ -20,7 +20,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from cellkit import build, tech
+from cellkit import build, cpu_count, tech
 
 REPO = Path(__file__).resolve().parent.parent
 BUILD = REPO / "build" / "extract"
@@ -132,7 +132,7 @@ def extract_variant(name: str, cell_type: str, p: object) -> Subckt:
 
 def extract_many(jobs: list[tuple[Path, str]], workers: int | None = None) -> dict[str, Subckt]:
     """Extract (gds, top) pairs in parallel Magic processes."""
-    n = workers or os.cpu_count() or 2
+    n = workers or cpu_count() or 2
     with ThreadPoolExecutor(max_workers=n) as pool:
         subs = list(pool.map(lambda j: extract(*j), jobs))
     return {s.name: s for s in subs}
@@ -148,7 +148,7 @@ def extract_variants(types: list[str] | None = None, workers: int | None = None)
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--types", help="comma-separated cell types (default: all)")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--jobs", type=int, default=cpu_count() or 2)
     args = ap.parse_args(argv)
     t0 = time.time()
     subs = extract_variants(args.types.split(",") if args.types else None, args.jobs)

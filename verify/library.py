@@ -18,7 +18,7 @@ from typing import Any
 
 import klayout.db as kdb
 
-from cellkit import build, tech, template
+from cellkit import build, cpu_count, tech, template
 from cellkit.cells import REGISTRY, variants
 from .drc import place_library, run_drc, violation_items
 from .lvs import run_lvs
@@ -151,7 +151,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--seed", type=int, default=int(os.environ.get("LHC_SEED", DEFAULT_SEED)))
     ap.add_argument("--random", type=int, default=DEFAULT_RANDOM)
     ap.add_argument("--out", type=Path, default=Path("build/verify"))
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--jobs", type=int, default=cpu_count() or 2)
     ap.add_argument("--types", help="comma-separated cell types (default: all)")
     args = ap.parse_args(argv)
     types = args.types.split(",") if args.types else None

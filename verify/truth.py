@@ -34,7 +34,7 @@ from pathlib import Path
 from types import ModuleType
 from typing import Any, Callable
 
-from cellkit import spice, template
+from cellkit import cpu_count, spice, template
 from cellkit.cells import REGISTRY, variants
 from . import extract
 
@@ -392,7 +392,7 @@ def run_jobs(jobs: list[tuple], workers: int | None = None) -> list[Run]:
             res = {"_message": str(e)}
         return res, time.time() - t
 
-    n = workers or int(os.environ.get("LHC_JOBS", os.cpu_count() or 2))
+    n = workers or int(os.environ.get("LHC_JOBS", cpu_count() or 2))
     with ThreadPoolExecutor(max_workers=n) as pool:
         results = list(pool.map(timed, decks))
     runs = []
@@ -491,7 +491,7 @@ def table(runs: list[Run]) -> str:
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--types", help="comma-separated cell types (default: all)")
-    ap.add_argument("--jobs", type=int, default=int(os.environ.get("LHC_JOBS", os.cpu_count() or 2)))
+    ap.add_argument("--jobs", type=int, default=int(os.environ.get("LHC_JOBS", cpu_count() or 2)))
     ap.add_argument("--json", type=Path, default=REPO / "build" / "truth" / "truth.json")
     args = ap.parse_args(argv)
     band, source = vddl_band()

@@ -6,11 +6,11 @@ re-run), then the Liberty files with python -m cellkit.views.
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 import time
 from pathlib import Path
 
+from .. import cpu_count
 from . import corners, results, simulate
 
 
@@ -18,7 +18,7 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--corners", nargs="*", default=None)
     ap.add_argument("--cells", nargs="*", default=None, help="cell types or library cell names")
-    ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("-j", "--jobs", type=int, default=cpu_count())
     ap.add_argument("--out", type=Path, default=results.LIB)
     ap.add_argument("--probe-points", type=int, default=simulate.PROBE_POINTS,
                     help="probe time step = slot / this (recorded in the results)")
