@@ -14,7 +14,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from cellkit import tech
+from cellkit import cpu_count, tech
 from .lyrdb import items, violations
 
 PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python")
@@ -33,7 +33,9 @@ def run_drc(gds: Path, top: str, run_dir: Path) -> Counter[str]:
     log = run_dir / "run_drc.log"
     with log.open("w") as fh:
         proc = subprocess.run([PYTHON, str(script), f"--path={gds}", f"--topcell={top}",
-                               f"--run_dir={run_dir}", "--no_density", "--run_mode=flat"],
+                               f"--run_dir={run_dir}", "--no_density", "--run_mode=flat",
+                               # the deck's thread count defaults to the host's CPUs, not ours
+                               f"--density_thr={cpu_count()}", f"--mp={cpu_count()}"],
                               stdout=fh, stderr=subprocess.STDOUT, env=kit_env())
     dbs = sorted(run_dir.glob("*.lyrdb"))
     if not dbs:
