@@ -34,7 +34,8 @@ def library_run(build_dir: Path) -> dict:
     with ThreadPoolExecutor(max_workers=2) as pool:
         drc_all = pool.submit(run_drc, gds, "LHC_ALL", out / "drc_all")
         drc_abut = pool.submit(run_drc, gds, "LHC_ABUT", out / "drc_abut")
-        lvs = library.check_lvs(gds, cases, out, max(1, (cpu_count() or 2) - 1))
+        # LVS runs are single-threaded klayout processes: one per CPU we may use
+        lvs = library.check_lvs(gds, cases, out, max(2, cpu_count()))
         result = {"gds": gds, "cases": cases, "groups": groups, "lvs": lvs,
                   "drc_all": drc_all.result(), "drc_abut": drc_abut.result(), "out": out}
     print(f"library sweep: {len(cases)} cells checked in {time.time() - t0:.0f} s")
