@@ -176,7 +176,7 @@ on its hand-written CDL and on the Magic extraction of its layout, same bench, s
 ([reports/prepost.md](reports/prepost.md); tested in `tests/test_prepost.py`). Most cells lose
 2-20 %; the flop 1.7x on CLK->Q; the converter's rising edge is about 40x slower extracted
 (7.9 us against 0.19 us at tt 27 C): its leakage-limited pull-up must charge the extracted
-wiring of node Z (4 fF). Moving its Metal2 lines apart halved that (21 us before); the rest is
+wiring of node Z (4 fF). Moving its Metal2 lines apart cut it from 21 us to 7.9 us; the rest is
 the design (issue 8).
 
 The kit cell on our bench: `python -m cellkit.char.kitbench` wraps the kit's own netlist of
