@@ -57,8 +57,8 @@ proc place_fixed {entry} {
 foreach entry $VDDL_ROW {
   if {[[[$block findInst [lindex $entry 0]] getMaster] getType] eq "BLOCK"} { place_fixed $entry }
 }
-# (1 um below: a block's ThickGateOx reaches past its edge, TGO.b/TGO.d to the row below)
-cut_rows -halo_width_x 0.96 -halo_width_y 1.0
+# (TGO_HALO below: a block's ThickGateOx reaches past its edge, TGO.b/TGO.d to the row below)
+cut_rows -halo_width_x 0.96 -halo_width_y $TGO_HALO
 foreach entry $VDDL_ROW {
   if {[[[$block findInst [lindex $entry 0]] getMaster] getType] ne "BLOCK"} { place_fixed $entry }
 }

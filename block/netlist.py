@@ -335,7 +335,7 @@ SITE = template.SITE_WIDTH
 ROW = template.CELL_HEIGHT
 MARGIN_X = 12 * SITE  # room for the pins and the power straps between die and core
 MARGIN_Y = 2 * ROW
-TGO_HALO = 1.0        # um: an hv cell's ThickGateOx past its side, kept free of lv gates below
+TGO_HALO = 1.0        # um: hv ThickGateOx past a cell or block edge, kept free of lv gates (block/flow.tcl too)
 FLAVOUR_GAP = 4       # empty sites between lv and hv cells in the VDDL row (NW.b: lv NWell
                       # reaches 0.39 um, hv 0.77 um past the cell edge)
 UTILISATION = 0.40    # of the VDD rows: low, so global routing of a small block is easy

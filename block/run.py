@@ -75,7 +75,7 @@ def write_config(out: Path, plan: dict[str, Any]) -> Path:
         "DIE": _tcl_list(die), "CORE": _tcl_list(core),
         "VDDL_ROW": _tcl_list(plan["vddl_row"]), "VDDL_PIN": int(plan["vddl_pin"]),
         "VDDL_BRIDGES": _tcl_list(plan["vddl_bridges"]), "VDDL_END": plan["vddl_end"],
-        "TGO_SHADOW": _tcl_list(plan["tgo_shadow"]),
+        "TGO_SHADOW": _tcl_list(plan["tgo_shadow"]), "TGO_HALO": netlist.TGO_HALO,
         "VDDL_PIN_X": plan["vddl_pin_x"] if plan["vddl_pin_x"] is not None else 0,
         "VDDL_Y": template.VDDL_TRACK_Y, "VDDL_W": template.VDDL_TRACK_WIDTH,
         "SUPPLY_PINS": _tcl_list(["VDD", "VSS"] + (["VDDL"] if plan["vddl_pin"] else [])),

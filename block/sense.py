@@ -431,7 +431,9 @@ def sweep(points: list[tuple[str, int]], gds: Path | None = None, workers: int =
     net, info = prepare(spc)
     if not counters:
         from cellkit.char import results
-        clk_cap = results.load("tt_1p20V_27C")["cells"]["lhc_dfrn_1"]["pins"]["CLK"]["rise_capacitance"]
+        from cellkit import template
+        ff = f"{template.CELL_PREFIX}dfrn_1"
+        clk_cap = results.load(template.CORNERS[0][0])["cells"][ff]["pins"]["CLK"]["rise_capacitance"]
         lines, info["front_end_removed_devices"] = front_end(net.read_text().splitlines(), clk_cap)
         net = net.with_name(f"{TOP}_front.spice")
         net.write_text("\n".join(lines) + "\n")

@@ -51,12 +51,20 @@ def draw(layout: kdb.Layout, cell_type: str, p: Any, name: str | None = None) ->
     return mod.draw(layout, name or cell_name(cell_type, p), p)
 
 
+def _write(layout: kdb.Layout, out: Path) -> None:
+    """GDS without the writer's timestamps: the same cell gives the same bytes (so an
+    unchanged cell's extraction is reused, verify.extract)."""
+    opts = kdb.SaveLayoutOptions()
+    opts.gds2_write_timestamps = False
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out), opts)
+
+
 def write_one(cell_type: str, p: Any, out: Path, name: str | None = None) -> str:
     layout = kdb.Layout()
     layout.dbu = tech.DBU
     cell = draw(layout, cell_type, p, name)  # raises before any file is written
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
+    _write(layout, out)
     return cell.name
 
 
@@ -66,8 +74,7 @@ def write_library(out: Path) -> list[str]:
     layout = kdb.Layout()
     layout.dbu = tech.DBU
     names = [draw(layout, t, p, name).name for name, t, p in variants()]
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
+    _write(layout, out)
     return names
 
 

@@ -139,8 +139,11 @@ def sensed() -> dict[str, Any]:
 
 
 def test_front_end_has_no_counter(sensed: dict[str, Any]) -> None:
-    """The front end lost exactly the 16 counter flops (30 devices each) and nothing else."""
-    assert sensed["netlist"]["front_end_removed_devices"] == 16 * 30, sensed["netlist"]
+    """The front end lost exactly the two counters' flops and nothing else."""
+    cdl = (run.REPO / "cdl" / "lhc_dfrn.cdl").read_text()
+    per_flop = sum(1 for ln in cdl.splitlines() if ln[:1] in "Mm")
+    want = 2 * netlist.COUNTER_BITS * per_flop
+    assert sensed["netlist"]["front_end_removed_devices"] == want, (want, sensed["netlist"])
 
 
 def test_sensed_ring_oscillates_and_rises(sensed: dict[str, Any]) -> None:

@@ -12,6 +12,7 @@ parallel processes.
 from __future__ import annotations
 
 import argparse
+import hashlib
 import os
 import re
 import subprocess
@@ -94,6 +95,15 @@ def extract(gds: Path, top: str, work: Path | None = None) -> Subckt:
     """Extract ``top`` from ``gds`` with Magic in ``work`` (default build/extract/<top>)."""
     work = work or BUILD / top
     work.mkdir(parents=True, exist_ok=True)
+    out = work / f"{top}.spice"
+    # the same GDS bytes and top cell were extracted here already (truth tables and the
+    # pre/post-layout table both ask for every cell): reuse that netlist
+    stamp = work / "extract.stamp"
+    key = f"{top} {hashlib.sha256(Path(gds).read_bytes()).hexdigest()}"
+    if out.exists() and stamp.exists() and stamp.read_text() == key:
+        return parse(out)
+    stamp.unlink(missing_ok=True)
+    out.unlink(missing_ok=True)
     for old in work.glob("*.ext"):
         old.unlink()  # Magic reuses stale .ext files of the same name
     script = work / "extract.tcl"
@@ -112,9 +122,9 @@ def extract(gds: Path, top: str, work: Path | None = None) -> Subckt:
         proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
                               cwd=work, stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
                               env=env, timeout=300)
-    out = work / f"{top}.spice"
     if proc.returncode != 0 or not out.exists():
         raise RuntimeError(f"Magic extraction of {top} failed (exit {proc.returncode}); see {log}")
+    stamp.write_text(key)
     return parse(out)
 
 

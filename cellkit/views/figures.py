@@ -53,8 +53,10 @@ def kit(name: str, cell_type: str, corner: str, at: dict[str, float] | None) -> 
 
 
 def _bench_tpd(values: dict[str, float]) -> float | None:
-    ds = [values[k] for k in ("cell_rise", "cell_fall") if k in values]
-    return sum(ds) / len(ds) * 1e9 if ds else None
+    """tpd (ns) of bench values in seconds, by the same rule as every other figure here."""
+    d: dict[str, Any] = {k: v * 1e9 for k, v in values.items()}
+    _summary(d)
+    return d.get("tpd")
 
 
 def kit_on_our_bench(name: str, corner: str, char_dir: Path = results.LIB) -> dict[str, Any] | None:
