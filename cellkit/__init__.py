@@ -1,5 +1,7 @@
 """leakheader-cellkit: parameterised IHP SG13G2 cells for leakage-header temperature sensors."""
 
+__version__ = "0.5.0"  # the only place the version is written (make release tags v<version>)
+
 
 def cpu_count() -> int:
     """CPUs this process may run on (its affinity mask, e.g. under ``taskset`` or a CI

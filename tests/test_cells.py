@@ -82,3 +82,35 @@ def test_klayout_pcell_example_is_drc_clean(build_dir: Path) -> None:
     assert gds.exists()
     counts = run_drc(gds, "TOP", build_dir / "pcell_example_drc")
     assert sum(counts.values()) == 0, dict(counts)
+
+
+def test_long_channel_sets_drc_clean(build_dir: Path) -> None:
+    """The long-channel sets a user drew from the declared ranges (tests/cases/long_channel.py,
+    issue 23) are clean in the kit DRC. Listed in unmet.toml until the generators are fixed."""
+    import klayout.db as kdb
+    from cases import long_channel
+    from cellkit import tech
+    from verify.drc import place_library
+    layout = kdb.Layout()
+    layout.dbu = tech.DBU
+    cells = [build.draw(layout, t, p, n) for n, t, p in long_channel.cases()]
+    place_library(layout, cells, "LHC_LONG_L")
+    out = build_dir / "long_channel"
+    out.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out / "long_channel.gds"))
+    counts = run_drc(out / "long_channel.gds", "LHC_LONG_L", out / "drc")
+    where = locate(out / "long_channel.gds", "LHC_LONG_L", violation_items(out / "drc"))[:20]
+    assert sum(counts.values()) == 0, f"{dict(counts)}\n" + "\n".join(map(str, where))
+
+
+def test_hv_tap_and_fill_are_library_cells() -> None:
+    """An hv row segment can be closed and filled with library cells: a tap and fills of 1,
+    2 and 4 sites in the hv flavour, in both domains (issue 21)."""
+    from cellkit import template
+    from cellkit.cells import variants
+    have = {(t, getattr(p, "sites", None), p.domain) for _, t, p in variants()
+            if t in ("tap", "fill") and p.flavour == "hv"}
+    want = {("tap", None, d) for d in template.DOMAINS} | \
+           {("fill", n, d) for n in (1, 2, 4) for d in template.DOMAINS}
+    missing = sorted(want - have, key=str)
+    assert not missing, f"hv library cells missing (type, sites, domain): {missing}"

@@ -104,3 +104,93 @@ report_checks -path_delay max -from [get_ports in0] -to [get_pins uff/D] -digits
     # the chain really is timed through every cell
     for k in range(len(used)):
         assert f"u{k}/" in chain, f"cell u{k} ({used[k]}) not on the timed path:\n{chain}"
+
+
+# ---------------------------------------------------------------- completeness (read as text)
+
+def _groups(text: str, kind: str) -> dict[str, str]:
+    """``kind (name) { ... }`` groups of ``text`` by name, bodies brace-matched."""
+    out = {}
+    for m in re.finditer(rf"\b{kind}\s*\(\s*\"?([^\")]+)\"?\s*\)\s*\{{", text):
+        depth, i = 1, m.end()
+        while depth:
+            depth += {"{": 1, "}": -1}.get(text[i], 0)
+            i += 1
+        out[m.group(1)] = text[m.end():i - 1]
+    return out
+
+
+def _attr(body: str, name: str) -> float | None:
+    m = re.search(rf"^\s*{name}\s*:\s*([-+0-9.eE]+)\s*;", body, re.M)
+    return float(m.group(1)) if m else None
+
+
+def _cell_problems(cell: str, body: str) -> list[str]:
+    """What a tool needs of a cell with devices: its leakage (cell_leakage_power and
+    per-state leakage_power), every input's capacitance (rise and fall, > 0), and internal
+    power for every output and for a sequential cell's clock."""
+    bad = []
+    pins = _groups(body, "pin")
+    if not pins:
+        return bad  # fill, tap: no signal pins, no devices to leak through a signal
+    if not (_attr(body, "cell_leakage_power") or 0) > 0:
+        bad.append(f"{cell}: no cell_leakage_power")
+    if "leakage_power" not in body.replace("cell_leakage_power", ""):
+        bad.append(f"{cell}: no leakage_power groups")
+    for pin, pb in pins.items():
+        if re.search(r"direction\s*:\s*input", pb):
+            for a in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                if not (_attr(pb, a) or 0) > 0:
+                    bad.append(f"{cell}.{pin}: {a} {_attr(pb, a)}")
+            if re.search(r"\bclock\s*:\s*true", pb) and "internal_power" not in pb:
+                bad.append(f"{cell}.{pin}: clock pin without internal_power")
+        elif "timing" in pb and "internal_power" not in pb:  # a tie's constant output has no arc
+            bad.append(f"{cell}.{pin}: output without internal_power")
+    return bad
+
+
+def _is_flop(body: str) -> bool:
+    return re.search(r"\bff\s*\(", body) is not None
+
+
+@pytest.mark.parametrize("lib", LIBS, ids=[p.stem for p in LIBS])
+def test_combinational_cells_complete(lib: Path) -> None:
+    cells = _groups(lib.read_text(), "cell")
+    bad = [p for c, b in cells.items() if not _is_flop(b) for p in _cell_problems(c, b)]
+    assert not bad, "\n".join(bad)
+
+
+def test_flop_complete() -> None:
+    """The flop's entries a tool reads, at every corner (issue 22): leakage, D and RESET_B
+    capacitance, CLK internal power."""
+    bad = []
+    for lib in LIBS:
+        flops = {c: b for c, b in _groups(lib.read_text(), "cell").items() if _is_flop(b)}
+        assert flops, lib.name
+        bad += [f"{lib.stem}: {p}" for c, b in flops.items() for p in _cell_problems(c, b)]
+    assert not bad, "\n".join(bad)
+
+
+def test_flop_reset_arc_types() -> None:
+    """An active-low reset clears Q and presets QN: a timing arc of RESET_B to an output that
+    rises on reset is typed preset (as the kit's sg13g2_dfrbp_1 types Q_N), or OpenSTA does
+    not time it."""
+    bad = []
+    cells = {f"{lib.stem}: {c}": b for lib in LIBS for c, b in _groups(lib.read_text(), "cell").items()}
+    for c, b in cells.items():
+        if not _is_flop(b):
+            continue
+        ff = re.search(r"\bff\s*\(\s*(\w+)\s*,\s*(\w+)\s*\)\s*\{([^}]*)\}", b)
+        state, inverted = ff.group(1), ff.group(2)
+        reset = re.search(r"clear\s*:\s*\"!?(\w+)\"", ff.group(3)).group(1)
+        for pin, pb in _groups(b, "pin").items():
+            fn = re.search(r"function\s*:\s*\"([^\"]+)\"", pb)
+            if not fn or fn.group(1).strip() not in (state, inverted):
+                continue
+            want = "clear" if fn.group(1).strip() == state else "preset"
+            for tb in re.split(r"\btiming\s*\(\s*\)", pb)[1:]:
+                if re.search(rf"related_pin\s*:\s*\"{reset}\"", tb):
+                    got = re.search(r"timing_type\s*:\s*(\w+)", tb).group(1)
+                    if got != want:
+                        bad.append(f"{c}.{pin} ({fn.group(1)}): {reset} arc typed {got}, want {want}")
+    assert not bad, "\n".join(bad)

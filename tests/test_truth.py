@@ -112,8 +112,7 @@ def test_aoi21_swap_fails_truth_table() -> None:
     extracted netlist no longer matches Y = !((A1&A2)|B1); the good copy does."""
     found = next(((n, t, p) for n, t, p in variants()
                   if t.startswith("aoi21") and {"A1", "B1"} <= set(REGISTRY[t].PINS)), None)
-    if found is None:
-        pytest.skip("no aoi21 cell in the library yet")
+    assert found is not None, "no aoi21 cell with pins A1 and B1 in the library"
     name, t, p = found
     mod = REGISTRY[t]
     layout = kdb.Layout()
@@ -130,8 +129,7 @@ def test_supply_short_fails_dc_test() -> None:
     supplies and the stated DC test fails; the good copy passes."""
     found = next(((n, t, p) for n, t, p in variants() if not REGISTRY[t].PINS
                   and truth.kind_of(REGISTRY[t]) == "dc"), None)
-    if found is None:
-        pytest.skip("no cell without signal pins")
+    assert found is not None, "no cell without signal pins (fill, tap) with a DC test"
     name, t, p = found
     mod = REGISTRY[t]
     layout = kdb.Layout()

@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import itertools
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -10,9 +9,6 @@ import pytest
 
 from cellkit.cells import variants
 from cellkit.views import logic, model, verilog
-
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not on PATH")
-
 
 def _run(tmp: Path, text: str, top: str) -> str:
     src = tmp / "tb.v"
@@ -83,3 +79,22 @@ def test_flop(tmp_path: Path, name: str, ports: list[str] | None, s: dict) -> No
     got = _run(tmp_path, verilog.flop(name, s, ports) + "\n".join(tb), "tb").split("\n")
     for k, (action, want) in enumerate(steps):
         assert got[k] == want, f"step {k} ({action}): got {got[k]}, want {want}"
+
+
+def test_flop_reset_from_time_zero(tmp_path: Path) -> None:
+    """A flop whose reset is tied active through the library's tie cell from time 0 (no
+    clock edge, no reset edge after 0) holds its reset state, as the kit's flop does, not X
+    (issue 24)."""
+    bad = []
+    for name, ports, s in _flops():
+        clk, d, rst, q, qn = s["clock"], s["data"], s["reset"], s["q"], s["qn"]
+        tie = "lhc_tielo" if s["reset_active"] == 0 else "lhc_tiehi"
+        tie_pin = next(p for p in model.module(tie[len("lhc_"):]).PINS)
+        tb = ["`timescale 1ns/1ps", "module tb;", f"  reg {clk} = 1'b1, {d} = 1'b1;",
+              f"  wire {rst}, {q}, {qn};", f"  {tie} tie (.{tie_pin}({rst}));",
+              f"  {name} dut ({', '.join(f'.{p}({p})' for p in ports)});",
+              f'  initial begin #1 $display("%b %b", {q}, {qn}); end', "endmodule", ""]
+        got = _run(tmp_path, verilog.verilog_text() + "\n".join(tb), "tb").strip()
+        if got != "0 1":
+            bad.append(f"{name}: Q QN = {got} with {rst} tied by {tie} from time 0, want 0 1")
+    assert not bad, "\n".join(bad)

@@ -11,6 +11,7 @@
 from __future__ import annotations
 
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -83,3 +84,31 @@ def test_readme_ratio_table_current() -> None:
     from cellkit.views import report
     text = (REPO / "README.md").read_text()
     assert report.readme_with_table(text) == text, "regenerate: python -m cellkit.views.report"
+
+
+def _lef_layers(text: str) -> dict[str, set[str]]:
+    out: dict[str, set[str]] = {}
+    for m in re.finditer(r"^MACRO (\S+)\n(.*?)^END \1", text, re.S | re.M):
+        out[m.group(1)] = set(re.findall(r"LAYER (\S+) ;", m.group(2)))
+    return out
+
+
+def test_lef_covers_every_routing_layer() -> None:
+    """Every routing layer a cell's layout draws on is in its LEF macro (as a pin or an
+    obstruction), or a router and a power grid see free space where the cell has metal
+    (issue 24: the header's Metal3 lines and Metal4 stripes)."""
+    import klayout.db as kdb
+    from cellkit import build, tech
+    from cellkit.cells import variants
+    routing = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+    macros = _lef_layers((LIB / f"{NAME}.lef").read_text())
+    layout = kdb.Layout()
+    layout.dbu = tech.DBU
+    bad = []
+    for name, cell_type, p in variants():
+        cell = build.draw(layout, cell_type, p, name)
+        drawn = {n for n in routing if not cell.dbbox_per_layer(layout.layer(*tech.layer(n))).empty()}
+        missing = drawn - macros.get(name, set())
+        if missing:
+            bad.append(f"{name}: {sorted(missing)} drawn, not in the LEF")
+    assert not bad, "\n".join(bad)
