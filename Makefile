@@ -1,6 +1,10 @@
 # leakheader-cellkit. Two commands on a fresh machine:  make setup  (install + build)  and  make test
 export PDK_ROOT ?= /opt/pdk
-export PDK := ihp-sg13g2
+# the kit, in one place (make cells KIT=...): our code reads LHC_KIT (cellkit/kit.py), the
+# kit's own scripts PDK; an LHC_KIT already in the environment is kept
+KIT ?= $(or $(LHC_KIT),ihp-sg13g2)
+export LHC_KIT := $(KIT)
+export PDK := $(KIT)
 SYS_PYTHON ?= /opt/eda/bin/python
 VENV := .venv
 PY := $(VENV)/bin/python

@@ -7,18 +7,18 @@ from __future__ import annotations
 import subprocess
 from pathlib import Path
 
-from cellkit import tech
-from verify.drc import PYTHON, kit_env
+from cellkit import kit
+from verify.drc import PYTHON
 
 
 def run_block_lvs(gds: Path, top: str, netlist: Path, run_dir: Path, mode: str = "deep") -> bool:
-    script = tech.klayout_tech_dir() / "lvs" / "run_lvs.py"
+    script = kit.path(kit.RUN_LVS)
     run_dir.mkdir(parents=True, exist_ok=True)
     log = run_dir / "run_lvs.log"
     with log.open("w") as fh:
         subprocess.run([PYTHON, str(script), f"--layout={gds}", f"--netlist={netlist}",
                         f"--topcell={top}", f"--run_dir={run_dir}", f"--run_mode={mode}"],
-                       stdout=fh, stderr=subprocess.STDOUT, env=kit_env())
+                       stdout=fh, stderr=subprocess.STDOUT, env=kit.env())
     text = log.read_text(errors="replace")
     if "Congratulations! Netlists match" in text:
         return True

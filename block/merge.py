@@ -2,21 +2,23 @@
 
 The DEF's routing, vias, special wires and pins are mapped to GDS layers by the kit's
 layer map (sg13g2.map); every macro takes its geometry from our cell GDS, not from the
-LEF abstract (macro_resolution_mode 2). Run with the kit's Python (klayout module):
+LEF abstract (macro_resolution_mode 2). Run with the kit's Python (klayout module), from the
+repository (``cellkit.kit`` says where the kit is):
 
-    python block/merge.py --def X.def --tech-lef T.lef --lef L.lef --cells C.gds --top TOP -o X.gds
+    python -m block.merge --def X.def --tech-lef T.lef --lef L.lef --cells C.gds --top TOP -o X.gds
 """
 from __future__ import annotations
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
 
 import klayout.db as kdb
 
-MAP = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.map"
+from cellkit import kit
+
+MAP = kit.path(kit.LAYER_MAP)
 
 
 def merge(def_path: Path, lefs: list[Path], cells_gds: Path, top: str, out: Path) -> list[str]:

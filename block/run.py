@@ -20,16 +20,17 @@ from typing import Any
 
 REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO))
-os.environ["PDK"] = "ihp-sg13g2"  # the kit decks need it; machines may preset sky130A
 
-from cellkit import build as cellbuild, template, tech  # noqa: E402
+from cellkit import build as cellbuild, kit, template  # noqa: E402
 from block import netlist  # noqa: E402
+
+os.environ["PDK"] = kit.KIT_NAME  # the kit decks need it; machines may preset sky130A
 
 BUILD = REPO / "build" / "block"
 LIBDIR = BUILD / "lib"   # cells and views regenerated from source for every run
 LEF = LIBDIR / f"{template.LIBRARY_NAME}.lef"
 GDS = LIBDIR / f"{template.LIBRARY_NAME}.gds"
-TECH_LEF = tech.pdk_root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
+TECH_LEF = kit.path(kit.TECH_LEF)
 OPENROAD = os.environ.get("OPENROAD_EXE", "openroad")
 STA = os.environ.get("STA_EXE", "sta")
 KIT_PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python")
@@ -107,7 +108,7 @@ def place_and_route(out: Path, plan: dict[str, Any]) -> dict[str, Any]:
 
 def merge(out: Path, top: str) -> Path:
     gds = out / f"{out.name}.gds"
-    subprocess.run([KIT_PYTHON, str(REPO / "block" / "merge.py"), "--def", str(out / f"{top}.def"),
+    subprocess.run([KIT_PYTHON, "-m", "block.merge", "--def", str(out / f"{top}.def"),
                     "--tech-lef", str(TECH_LEF), "--lef", str(LEF), "--cells", str(GDS),
                     "--top", top, "-o", str(gds)], check=True, cwd=REPO)
     return gds

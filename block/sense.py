@@ -49,13 +49,14 @@ from typing import Any
 
 REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO))
-os.environ["PDK"] = "ihp-sg13g2"
 
-from cellkit import spice, template  # noqa: E402
+from cellkit import kit, spice, template  # noqa: E402
+
+os.environ["PDK"] = kit.KIT_NAME
 
 BUILD = REPO / "build" / "block"
 OUT = BUILD / "sense"
-MAGICRC = spice.pdk_dir() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+MAGICRC = kit.path(kit.MAGICRC)
 TOP = "lhc_sensor"
 VDD = template.VDD_NOMINAL
 K0 = 273.15
@@ -89,7 +90,7 @@ def extract(gds: Path, out: Path) -> Path:
     tcl.write_text(f"gds read {gds}\nload {TOP}\nflatten {TOP}_flat\nload {TOP}_flat\n"
                    "extract all\next2spice cthresh 0\n"
                    f"ext2spice -o {spc.name}\nquit -noprompt\n")
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(spice.pdk_dir().parent))
+    env = kit.env()
     with (out / "magic.log").open("w") as fh:
         subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(tcl)],
                        cwd=out, env=env, stdout=fh, stderr=subprocess.STDOUT, check=True, timeout=1800)

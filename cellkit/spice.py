@@ -8,8 +8,9 @@ Usage::
     many = spice.run_many([(deck1, "a"), (deck2, "b")])
 
 * Each deck runs in its own directory ``build/spice/<name>/`` next to a copy of the kit's
-  ``.spiceinit`` (copied at run time, never committed), with ``PDK=ihp-sg13g2`` in the
-  environment (this machine presets ``PDK=sky130A``, which breaks the kit's OSDI paths).
+  ``.spiceinit`` (copied at run time, never committed), with ``PDK=<kit name>`` in the
+  environment (``kit.env``: this machine presets ``PDK=sky130A``, which breaks the kit's
+  OSDI paths).
 * Results are every ``name = value`` line ngspice prints (``.meas`` results, ``print``
   and ``echo`` lines in a ``.control`` block); failed measurements come back as ``nan``.
 * ``wrdata`` files written into the run directory are read with :func:`read_wrdata`.
@@ -24,9 +25,8 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import Sequence
-from . import cpu_count
+from . import cpu_count, kit
 
-PDK_NAME = "ihp-sg13g2"
 CORNERS = ("tt", "ss", "ff")
 REPO = Path(__file__).resolve().parent.parent
 BUILD = REPO / "build" / "spice"
@@ -40,14 +40,9 @@ class SpiceError(RuntimeError):
     """ngspice did not run the deck to its end (stderr/log tail in the message)."""
 
 
-def pdk_dir() -> Path:
-    """The kit directory, ``$PDK_ROOT/ihp-sg13g2``."""
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / PDK_NAME
-
-
 def models_dir() -> Path:
     """Where the kit keeps its ngspice model libraries."""
-    return pdk_dir() / "libs.tech" / "ngspice" / "models"
+    return kit.path(kit.MODELS)
 
 
 def corner_includes(corner: str = "tt") -> str:
@@ -65,9 +60,7 @@ def run_dir(name: str) -> Path:
 
 
 def _env() -> dict[str, str]:
-    env = dict(os.environ)
-    env["PDK"] = PDK_NAME  # the kit's .spiceinit builds its OSDI paths from $PDK_ROOT/$PDK
-    env.setdefault("PDK_ROOT", str(pdk_dir().parent))
+    env = kit.env()  # the kit's .spiceinit builds its OSDI paths from $PDK_ROOT/$PDK
     env["OMP_NUM_THREADS"] = "1"  # we parallelise over decks, not inside one
     return env
 
@@ -88,6 +81,7 @@ def run_deck(text: str, name: str, timeout: float = 600.0) -> dict[str, float]:
 
     Raises :class:`SpiceError` if ngspice exits non-zero or times out.
     """
+    spiceinit = kit.path(kit.SPICEINIT)  # before the run directory: a wrong kit writes nothing
     d = run_dir(name)
     d.mkdir(parents=True, exist_ok=True)
     log = d / "stdout.log"
@@ -98,7 +92,7 @@ def run_deck(text: str, name: str, timeout: float = 600.0) -> dict[str, float]:
         out = log.read_text().split("\n--- stderr ---\n")[0]
         if "simulation(s) aborted" not in out:
             return parse_output(out)
-    shutil.copyfile(pdk_dir() / "libs.tech" / "ngspice" / ".spiceinit", d / ".spiceinit")
+    shutil.copyfile(spiceinit, d / ".spiceinit")
     (d / "deck.sp").write_text(text)
     try:
         p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=_env(), capture_output=True,

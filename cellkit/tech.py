@@ -3,33 +3,26 @@
 * Design-rule values come from the kit DRC deck's ``sg13g2_tech_default.json``.
 * Layer numbers come from the kit's KLayout layer-properties file ``sg13g2.lyp``.
 
+Both are read through ``kit.path`` (where the kit is: ``cellkit.kit``), so a wrong kit stops
+the first import of ``cellkit.template`` with one line.
+
 Rule names follow the DRM with the dot replaced by an underscore (``Act.b`` -> ``Act_b``).
 All lengths are in micrometres; ``dbu`` is the layout database unit.
 """
 from __future__ import annotations
 
 import json
-import os
 import re
 from functools import lru_cache
-from pathlib import Path
 
-PDK_NAME = "ihp-sg13g2"
+from . import kit
+
 DBU = 0.001  # um per database unit, as in the kit's own GDS
-
-
-def pdk_root() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / PDK_NAME
-
-
-def klayout_tech_dir() -> Path:
-    return pdk_root() / "libs.tech" / "klayout" / "tech"
 
 
 @lru_cache(maxsize=None)
 def rules() -> dict[str, float]:
-    path = klayout_tech_dir() / "drc" / "rule_decks" / "sg13g2_tech_default.json"
-    return json.loads(path.read_text())["drc_rules"]
+    return json.loads(kit.path(kit.RULES).read_text())["drc_rules"]
 
 
 # Rules the JSON keeps under another name: Metal2..5 share the "Mn" entries, and the
@@ -49,7 +42,7 @@ def rule(name: str) -> float:
 @lru_cache(maxsize=None)
 def layers() -> dict[str, tuple[int, int]]:
     """Kit layer name -> (GDS layer, datatype), e.g. ``layers()["Metal1.pin"] == (8, 2)``."""
-    text = (klayout_tech_dir() / "sg13g2.lyp").read_text()
+    text = kit.path(kit.LAYER_PROPS).read_text()
     found: dict[str, tuple[int, int]] = {}
     for name, src in re.findall(r"<name>([^<]+)</name>\s*<source>(\d+/\d+)", text):
         layer, datatype = src.split("/")

@@ -23,7 +23,7 @@ import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from cellkit import spice
+from cellkit import kit, spice
 from sensor import bench, sweep
 from sensor.bench import Header, Ring
 
@@ -345,6 +345,7 @@ def main() -> None:
                     help="replay the study's ring sweep (slow: its own guesses and 300 s "
                          "timeouts), only report replays already cached, or skip it")
     args = ap.parse_args()
+    kit.require()  # before build/coldend: a wrong kit writes nothing
     OUT.mkdir(parents=True, exist_ok=True)
     hdr, ring = design()
     hs, rs = bench.header_subckt(hdr), bench.ring_subckt(ring)

@@ -11,6 +11,7 @@ import json
 import math
 from pathlib import Path
 
+from cellkit import kit
 from sensor import bench, sweep
 from sensor.bench import Header, Ring
 
@@ -199,6 +200,7 @@ def main() -> None:
     ap = argparse.ArgumentParser()
     ap.add_argument("--quick", action="store_true", help="tt only, 3 temperatures")
     a = ap.parse_args()
+    kit.require()  # before build/sensor, even when the ring table is cached there
     corners = ["tt"] if a.quick else ["tt", "ss", "ff"]
     temps = sweep.TEMPS_QUICK if a.quick else sweep.TEMPS_FULL
     ring_p = Ring()

@@ -12,7 +12,7 @@ import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from cellkit import cpu_count
+from cellkit import cpu_count, kit
 from sensor import bench
 from sensor.bench import Header, Ring
 
@@ -109,5 +109,6 @@ if __name__ == "__main__":
     ap = argparse.ArgumentParser()
     ap.add_argument("--quick", action="store_true")
     a = ap.parse_args()
+    kit.require()  # before build/sensor, even when the ring table is cached there
     t = load_or_run_ring(Ring(), a.quick)
     print(json.dumps(t)[:2000])

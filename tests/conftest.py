@@ -9,7 +9,9 @@ from pathlib import Path
 
 import pytest
 
-os.environ["PDK"] = "ihp-sg13g2"  # the kit decks and ngspice need it; the machine presets sky130A
+from cellkit import kit
+
+os.environ["PDK"] = kit.KIT_NAME  # the kit decks and ngspice need it; the machine presets sky130A
 
 from verify import library  # noqa: E402
 from verify.drc import run_drc  # noqa: E402

@@ -16,7 +16,9 @@ from typing import Any
 
 import pytest
 
-os.environ["PDK"] = "ihp-sg13g2"
+from cellkit import kit
+
+os.environ["PDK"] = kit.KIT_NAME
 
 from block import netlist, run  # noqa: E402
 from block.lvs import run_block_lvs  # noqa: E402

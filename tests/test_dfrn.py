@@ -6,7 +6,9 @@ import os
 
 import pytest
 
-os.environ["PDK"] = "ihp-sg13g2"
+from cellkit import kit
+
+os.environ["PDK"] = kit.KIT_NAME
 
 from bench.dfrn import decks, run  # noqa: E402
 from cellkit.cells import dfrn  # noqa: E402

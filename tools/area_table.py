@@ -9,12 +9,12 @@ from pathlib import Path
 import klayout.db as kdb
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from cellkit import build, tech, template  # noqa: E402
+from cellkit import build, kit, tech, template  # noqa: E402
 from cellkit.cells import REGISTRY, variants  # noqa: E402
 
 
 def kit_sizes() -> dict[str, tuple[float, float]]:
-    lef = (tech.pdk_root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef").read_text()
+    lef = kit.path(kit.STDCELL, "lef", "sg13g2_stdcell.lef").read_text()
     return {m[1]: (float(m[2]), float(m[3]))
             for m in re.finditer(r"MACRO (\S+).*?SIZE ([\d.]+) BY ([\d.]+)", lef, re.S)}
 

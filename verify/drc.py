@@ -14,21 +14,15 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from cellkit import cpu_count, tech
+from cellkit import cpu_count, kit
 from .lyrdb import items, violations
 
 PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python")
 
 
-def kit_env() -> dict[str, str]:
-    env = dict(os.environ)
-    env["PDK"] = tech.PDK_NAME
-    return env
-
-
 def run_drc(gds: Path, top: str, run_dir: Path) -> Counter[str]:
     """Violations per rule (both decks, --no_density) for ``top`` in ``gds``."""
-    script = tech.klayout_tech_dir() / "drc" / "run_drc.py"
+    script = kit.path(kit.RUN_DRC)
     run_dir.mkdir(parents=True, exist_ok=True)
     log = run_dir / "run_drc.log"
     with log.open("w") as fh:
@@ -36,7 +30,7 @@ def run_drc(gds: Path, top: str, run_dir: Path) -> Counter[str]:
                                f"--run_dir={run_dir}", "--no_density", "--run_mode=flat",
                                # the deck's thread count defaults to the host's CPUs, not ours
                                f"--density_thr={cpu_count()}", f"--mp={cpu_count()}"],
-                              stdout=fh, stderr=subprocess.STDOUT, env=kit_env())
+                              stdout=fh, stderr=subprocess.STDOUT, env=kit.env())
     dbs = sorted(run_dir.glob("*.lyrdb"))
     if not dbs:
         raise RuntimeError(f"kit DRC wrote no report (exit {proc.returncode}); see {log}")

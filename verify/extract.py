@@ -13,7 +13,6 @@ from __future__ import annotations
 
 import argparse
 import hashlib
-import os
 import re
 import subprocess
 import time
@@ -21,14 +20,14 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from cellkit import build, cpu_count, tech
+from cellkit import build, cpu_count, kit
 
 REPO = Path(__file__).resolve().parent.parent
 BUILD = REPO / "build" / "extract"
 
 
 def magicrc() -> Path:
-    return tech.pdk_root() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    return kit.path(kit.MAGICRC)
 
 
 @dataclass
@@ -116,7 +115,7 @@ def extract(gds: Path, top: str, work: Path | None = None) -> Subckt:
         "ext2spice cthresh 0",  # keep every coupling capacitance
         "ext2spice",
         "quit -noprompt", ""]))
-    env = dict(os.environ, PDK=tech.PDK_NAME, PDK_ROOT=str(tech.pdk_root().parent))
+    env = kit.env()
     log = work / "magic.log"
     with log.open("w") as fh:
         proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],

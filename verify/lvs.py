@@ -8,19 +8,19 @@ import subprocess
 import sys
 from pathlib import Path
 
-from cellkit import tech
-from .drc import PYTHON, kit_env
+from cellkit import kit
+from .drc import PYTHON
 
 
 def run_lvs(gds: Path, top: str, netlist: Path, run_dir: Path) -> bool:
     """True when the kit's LVS reports that the netlists match."""
-    script = tech.klayout_tech_dir() / "lvs" / "run_lvs.py"
+    script = kit.path(kit.RUN_LVS)
     run_dir.mkdir(parents=True, exist_ok=True)
     log = run_dir / "run_lvs.log"
     with log.open("w") as fh:
         subprocess.run([PYTHON, str(script), f"--layout={gds}", f"--netlist={netlist}",
                         f"--topcell={top}", f"--run_dir={run_dir}", "--run_mode=flat"],
-                       stdout=fh, stderr=subprocess.STDOUT, env=kit_env())
+                       stdout=fh, stderr=subprocess.STDOUT, env=kit.env())
     text = log.read_text(errors="replace")
     if "Congratulations! Netlists match" in text:
         return True

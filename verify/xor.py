@@ -23,7 +23,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from cellkit import tech, template
+from cellkit import kit, tech, template
 from .lefcheck import parse_lef
 
 REPO = Path(__file__).resolve().parent.parent
@@ -32,7 +32,7 @@ EQUAL_AREA = 1e-6  # um^2: an XOR below this is "equal"
 
 
 def kit_stdcell_dir() -> Path:
-    return tech.pdk_root() / "libs.ref" / "sg13g2_stdcell"
+    return kit.path(kit.STDCELL)
 
 
 @dataclass

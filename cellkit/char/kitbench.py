@@ -18,7 +18,7 @@ import json
 import re
 from pathlib import Path
 
-from .. import tech, template
+from .. import kit, template
 from ..views import model
 from . import resim, results, simulate
 from .arcs import CellInfo
@@ -28,7 +28,7 @@ PIN_MAP = {"nand2en": {"EN": "B"}, "buf": {"Y": "X"}}
 
 
 def kit_spice() -> Path:
-    return tech.pdk_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    return kit.path(kit.STDCELL, "spice", "sg13g2_stdcell.spice")
 
 
 def kit_subckt(name: str, text: str) -> tuple[list[str], str]:

@@ -6,9 +6,8 @@ from bisect import bisect_left
 from functools import lru_cache
 from pathlib import Path
 
-from .. import tech
+from .. import kit
 
-KIT = ("libs.ref", "sg13g2_stdcell")
 # our corner -> the kit Liberty at the same process, voltage and temperature (closest)
 KIT_CORNER = {"tt_1p20V_27C": "typ_1p20V_25C", "ss_1p08V_125C": "slow_1p08V_125C",
               "ff_1p32V_m40C": "fast_1p32V_m40C"}
@@ -16,7 +15,7 @@ KIT_CORNER = {"tt_1p20V_27C": "typ_1p20V_25C", "ss_1p08V_125C": "slow_1p08V_125C
 
 def lib_path(corner: str) -> Path | None:
     k = KIT_CORNER.get(corner)
-    return tech.pdk_root().joinpath(*KIT, "lib", f"sg13g2_stdcell_{k}.lib") if k else None
+    return kit.path(kit.STDCELL, "lib", f"sg13g2_stdcell_{k}.lib") if k else None
 
 
 @lru_cache(maxsize=None)

@@ -9,18 +9,17 @@ import re
 from functools import lru_cache
 from pathlib import Path
 
-from .. import tech, template
+from .. import kit, template
 from ..cells import REGISTRY
 from .geometry import SUPPLIES, CellGeometry, library
 
-TECH_LEF = ("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
 # LEF CLASS by cell type where it is not plain CORE; a module may set LEF_CLASS itself
 _CLASS_BY_TYPE = {"fill": "CORE SPACER", "tap": "CORE WELLTAP",
                   "tiehi": "CORE TIEHIGH", "tielo": "CORE TIELOW"}
 
 
 def tech_lef() -> Path:
-    return tech.pdk_root().joinpath(*TECH_LEF)
+    return kit.path(kit.TECH_LEF)
 
 
 @lru_cache(maxsize=None)

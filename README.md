@@ -23,6 +23,17 @@ slowest). Measured on a clean clone: 1275 s on 8 cores (this tree, 246 tests); t
 library DRC/LVS sweep alone (`build/verify/summary.json`). The kit needs `PDK=ihp-sg13g2`
 (this machine presets `sky130A`); the Makefile and the test fixtures set it.
 
+The kit is `$PDK_ROOT/$LHC_KIT` (defaults `/opt/pdk` and `ihp-sg13g2`), named in one place,
+`cellkit/kit.py`; `make <target> KIT=<name>` sets both `LHC_KIT` and the kit scripts' `PDK`, and
+the code passes `PDK=<kit name>` to every kit subprocess itself (run_drc.py, run_lvs.py,
+ngspice, Magic). With the name or the root wrong, every entry point that uses the kit (`make`,
+`python -m ...`, `klayout_lib.register()` in KLayout) stops before it writes anything, with
+exit status 2 and one line (`tests/test_kit.py`):
+
+```text
+leakheader-cellkit: kit 'nokit' not found at /opt/pdk/nokit (set PDK_ROOT / LHC_KIT)
+```
+
 ## Layout of the repository
 
 | folder | what |
