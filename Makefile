@@ -10,7 +10,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 
-.PHONY: setup all cells views views-check characterise datasheets test check clean
+.PHONY: setup all cells views views-check characterise datasheets test check unmet release clean
 -include sensor/sensor.mk
 -include block/block.mk
 
@@ -53,6 +53,14 @@ check: $(VENV)/.done
 
 test: $(VENV)/.done
 	$(PY) -m pytest -ra --durations=15 tests
+
+# the one list of unmet figures (unmet.toml), printed with its row count
+unmet: $(VENV)/.done
+	$(PY) -m verify.unmet
+
+# tag v<version> with release notes; refused (exit 2, the list printed) while unmet.toml holds a row
+release: $(VENV)/.done
+	$(PY) tools/release.py
 
 clean:
 	rm -rf build

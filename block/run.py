@@ -21,7 +21,7 @@ from typing import Any
 REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO))
 
-from cellkit import build as cellbuild, kit, template  # noqa: E402
+from cellkit import build as cellbuild, cpu_count, kit, template  # noqa: E402
 from block import netlist  # noqa: E402
 
 os.environ["PDK"] = kit.KIT_NAME  # the kit decks need it; machines may preset sky130A
@@ -89,13 +89,13 @@ def write_config(out: Path, plan: dict[str, Any]) -> Path:
     return p
 
 
-def place_and_route(out: Path, plan: dict[str, Any]) -> dict[str, Any]:
+def place_and_route(out: Path, plan: dict[str, Any], cores: int) -> dict[str, Any]:
     cfg = write_config(out, plan)
     env = dict(os.environ, BLOCK_CONFIG=str(cfg))
     log = out / "openroad.log"
     t0 = time.time()
     with log.open("w") as fh:
-        proc = subprocess.run([OPENROAD, "-exit", "-no_init", "-threads", "2",
+        proc = subprocess.run([OPENROAD, "-exit", "-no_init", "-threads", str(cores),
                                str(REPO / "block" / "flow.tcl")],
                               stdout=fh, stderr=subprocess.STDOUT, env=env, cwd=out)
     text = log.read_text(errors="replace")
@@ -114,11 +114,11 @@ def merge(out: Path, top: str) -> Path:
     return gds
 
 
-def check(out: Path, gds: Path, top: str) -> dict[str, Any]:
+def check(out: Path, gds: Path, top: str, cores: int) -> dict[str, Any]:
     from verify.drc import run_drc
     from block.lvs import run_block_lvs
     t0 = time.time()
-    drc = run_drc(gds, top, out / "drc")
+    drc = run_drc(gds, top, out / "drc", cores)
     t1 = time.time()
     lvs = run_block_lvs(gds, top, out / f"{out.name}.cdl", out / "lvs")
     return {"drc": dict(drc), "drc_total": sum(drc.values()), "drc_s": round(t1 - t0, 1),
@@ -183,7 +183,10 @@ def timing(out: Path, b: netlist.Block) -> dict[str, Any]:
     return {"sta": res}
 
 
-def run(which: str, do_check: bool = True, rebuild: bool = True) -> dict[str, Any]:
+def run(which: str, do_check: bool = True, rebuild: bool = True, cores: int | None = None) -> dict[str, Any]:
+    """Place, route, merge and (``do_check``) check one block with at most ``cores``
+    threads/processes at a time (default: every CPU we may use)."""
+    cores = cores or cpu_count()
     t0 = time.time()
     out = BUILD / which
     if out.exists():
@@ -194,11 +197,11 @@ def run(which: str, do_check: bool = True, rebuild: bool = True) -> dict[str, An
     plan = json.loads((out / f"{which}.json").read_text())
     res: dict[str, Any] = {"block": b.name, "instances": len(b.insts), "die": plan["die"],
                            "cells": plan["cells"], "notes": plan["notes"]}
-    res.update(place_and_route(out, plan))
+    res.update(place_and_route(out, plan, cores))
     gds = merge(out, b.name)
     res["gds"] = str(gds)
     if do_check:
-        res.update(check(out, gds, b.name))
+        res.update(check(out, gds, b.name, cores))
         res.update(timing(out, b))
     res["total_s"] = round(time.time() - t0, 1)
     (out / "summary.json").write_text(json.dumps(res, indent=1) + "\n")

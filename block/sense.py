@@ -50,7 +50,7 @@ from typing import Any
 REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO))
 
-from cellkit import kit, spice, template  # noqa: E402
+from cellkit import cpu_count, kit, spice, template  # noqa: E402
 
 os.environ["PDK"] = kit.KIT_NAME
 
@@ -566,7 +566,7 @@ def fit(points: list[dict[str, Any]]) -> dict[str, Any]:
     return {"a": a, "b": b, "resid_k": resid, "max_abs_resid_k": max(abs(r) for r in resid)}
 
 
-def sweep(points: list[tuple[str, int]], gds: Path | None = None, workers: int = 4,
+def sweep(points: list[tuple[str, int]], gds: Path | None = None, workers: int | None = None,
           periods: int | None = None, attempts: int = 3, counters: bool = True,
           replay: bool = False) -> dict[str, Any]:
     """Extract the routed sensor and simulate ``points``; ``counters=False`` simulates the
@@ -587,7 +587,7 @@ def sweep(points: list[tuple[str, int]], gds: Path | None = None, workers: int =
         full = net
         net = net.with_name(f"{TOP}_front.spice")
         net.write_text("\n".join(lines) + "\n")
-    with ThreadPoolExecutor(max_workers=workers) as ex:
+    with ThreadPoolExecutor(max_workers=workers or cpu_count()) as ex:  # one ngspice a worker
         res = list(ex.map(lambda cp: run_point(net, *cp, periods=periods, attempts=attempts,
                                                counters=counters), points))
         if replay and not counters:
@@ -636,7 +636,7 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--quick", action="store_true", help="tt at -40, 27, 125 C only")
     ap.add_argument("--plot", action="store_true", help="plot build/block/sense/results.json")
-    ap.add_argument("--workers", type=int, default=4)
+    ap.add_argument("--workers", type=int, default=cpu_count(), help="parallel ngspice runs")
     ap.add_argument("--counters", action="store_true", help="the whole block, counters included")
     args = ap.parse_args(argv)
     if args.plot:

@@ -21,6 +21,7 @@ from cellkit import kit
 os.environ["PDK"] = kit.KIT_NAME
 
 from block import netlist, run  # noqa: E402
+from cellkit import cpu_count, cpu_share  # noqa: E402
 from block.lvs import run_block_lvs  # noqa: E402
 
 BLOCKS = ("everycell", "sensor")
@@ -31,7 +32,7 @@ def blocks() -> dict[str, dict[str, Any]]:
     t0 = time.time()
     run.build_library()  # once: both blocks then share build/block/lib
     with ThreadPoolExecutor(max_workers=2) as pool:
-        futs = {w: pool.submit(run.run, w, True, False) for w in BLOCKS}
+        futs = {w: pool.submit(run.run, w, True, False, cpu_share(len(BLOCKS))) for w in BLOCKS}
         res = {w: f.result() for w, f in futs.items()}
     for w, r in res.items():
         print(f"\n{w}: {r['instances']} instances, route {r['route_violations']}, DRC {r['drc']}, "
@@ -134,7 +135,7 @@ def sensed() -> dict[str, Any]:
     if not gds.exists():
         run.run("sensor", do_check=False)
     t0 = time.time()
-    r = sense.sweep([("tt", t) for t in SENSE_TEMPS], gds, workers=3, periods=4, attempts=2,
+    r = sense.sweep([("tt", t) for t in SENSE_TEMPS], gds, workers=cpu_count(), periods=4, attempts=2,
                     counters=False, replay=True)
     for p in r["points"]:
         print(f"\ntt {p['temp_c']:+d} C: f {p['f_hz']:.4g} Hz, rises {p['ring_rises']}, ringclk falls "
@@ -197,3 +198,62 @@ def test_sensed_fit_residual(sensed: dict[str, Any]) -> None:
     assert fi is not None and len(fi["resid_k"]) == len(SENSE_TEMPS), sensed["fits"]
     assert fi["b"] < 0 and fi["max_abs_resid_k"] < 1.0, fi
 
+
+
+# ---------------------------------------------------------------- the cold end (unmet.toml)
+
+# The points the sensed fixture does not run: tt below 27 C, ss and ff at -40/27/125 C. The
+# user's figure is a monotonic f(T) from -40 to 125 C at tt, ss and ff after extraction; it
+# fails today below 0 C (issue 15), so each corner's test is listed in unmet.toml.
+COLD_TT = (-40, -20, 0)
+CORNER_TEMPS = (-40, 27, 125)
+
+
+@pytest.fixture(scope="module")
+def sensed_corners() -> dict[str, Any]:
+    """The extracted front end at COLD_TT (tt) and CORNER_TEMPS (ss, ff); one ngspice run a
+    point, as many at once as the CPUs we may use."""
+    from block import sense
+    gds = run.BUILD / "sensor" / "sensor.gds"
+    if not gds.exists():
+        run.run("sensor", do_check=False)
+    points = [("tt", t) for t in COLD_TT] + [(c, t) for c in ("ss", "ff") for t in CORNER_TEMPS]
+    r = sense.sweep(points, gds, workers=cpu_count(), periods=4, attempts=2, counters=False)
+    for p in r["points"]:
+        print(f"\n{p['corner']} {p['temp_c']:+d} C: f {p['f_hz']:.4g} Hz, VDDL {p.get('vddl_start')} -> "
+              f"{p.get('vddl_last')}, error {p.get('spice_error')}")
+    return r
+
+
+@pytest.mark.parametrize("corner", ("tt", "ss", "ff"))
+def test_sensed_monotonic_minus40_to_125(sensed: dict[str, Any], sensed_corners: dict[str, Any],
+                                         corner: str) -> None:
+    """After extraction the ring oscillates at every point from -40 to 125 C and its
+    frequency rises with temperature (tt: COLD_TT and the sensed fixture's SENSE_TEMPS)."""
+    pts = [p for p in sensed_corners["points"] if p["corner"] == corner]
+    if corner == "tt":
+        pts += sensed["points"]
+    pts.sort(key=lambda p: p["temp_c"])
+    table = [(p["temp_c"], p["f_hz"], (p.get("spice_error") or [None])[0]) for p in pts]
+    assert pts[0]["temp_c"] == -40 and pts[-1]["temp_c"] == 125, table
+    assert all(not p.get("spice_error") and p["f_hz"] == p["f_hz"] and p["f_hz"] > 0 for p in pts), table
+    f = [p["f_hz"] for p in pts]
+    assert all(b > a for a, b in zip(f, f[1:])), table
+
+
+def _cell_area_um2(def_text: str, lef_text: str) -> float:
+    """Area of the placed instances that are not fill (fill only pads the rows)."""
+    sizes = {m[1]: float(m[2]) * float(m[3])
+             for m in re.finditer(r"MACRO (\S+).*?SIZE ([\d.]+) BY ([\d.]+)", lef_text, re.S)}
+    comps = def_text[def_text.index("\nCOMPONENTS"):def_text.index("END COMPONENTS")]
+    masters = re.findall(r"^\s*- \S+ (\S+)", comps, re.M)
+    return sum(sizes[m] for m in masters if "_fill_" not in m)
+
+
+def test_sensor_block_within_twice_its_cells(blocks: dict[str, dict[str, Any]]) -> None:
+    """The sensor block's die is at most twice the area of its cells (issue 14)."""
+    out = run.BUILD / "sensor"
+    x0, y0, x1, y1 = blocks["sensor"]["die"]
+    die = (x1 - x0) * (y1 - y0)
+    cells = _cell_area_um2((out / "lhc_sensor.def").read_text(), run.LEF.read_text())
+    assert die <= 2 * cells, f"die {die:.0f} um2, cells {cells:.0f} um2: ratio {die / cells:.1f}"

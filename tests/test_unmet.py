@@ -143,3 +143,9 @@ def test_release_goes_ahead_with_an_empty_list(tmp_path: Path) -> None:
         assert f"would tag v{__version__}" in p.stdout, p.stdout
         notes = (REPO / "build" / "release" / f"notes-v{__version__}.md").read_text()
         assert "Unmet figures: 0 rows" in notes
+
+
+def test_readme_list_current() -> None:
+    """The README's table of unmet figures is the list's."""
+    text = (REPO / "README.md").read_text()
+    assert unmet.readme_with_list(text, unmet.load()) == text, "regenerate: python -m verify.unmet --readme"

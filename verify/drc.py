@@ -20,8 +20,10 @@ from .lyrdb import items, violations
 PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python")
 
 
-def run_drc(gds: Path, top: str, run_dir: Path) -> Counter[str]:
-    """Violations per rule (both decks, --no_density) for ``top`` in ``gds``."""
+def run_drc(gds: Path, top: str, run_dir: Path, cores: int | None = None) -> Counter[str]:
+    """Violations per rule (both decks, --no_density) for ``top`` in ``gds``; the deck starts
+    at most ``cores`` KLayout processes (default: every CPU we may use)."""
+    cores = cores or cpu_count()
     script = kit.path(kit.RUN_DRC)
     run_dir.mkdir(parents=True, exist_ok=True)
     log = run_dir / "run_drc.log"
@@ -29,7 +31,7 @@ def run_drc(gds: Path, top: str, run_dir: Path) -> Counter[str]:
         proc = subprocess.run([PYTHON, str(script), f"--path={gds}", f"--topcell={top}",
                                f"--run_dir={run_dir}", "--no_density", "--run_mode=flat",
                                # the deck's thread count defaults to the host's CPUs, not ours
-                               f"--density_thr={cpu_count()}", f"--mp={cpu_count()}"],
+                               f"--density_thr={cores}", f"--mp={cores}"],
                               stdout=fh, stderr=subprocess.STDOUT, env=kit.env())
     dbs = sorted(run_dir.glob("*.lyrdb"))
     if not dbs:

@@ -159,11 +159,12 @@ def main(argv: list[str] | None = None) -> int:
     t0 = time.time()
     gds, all_cases, groups = build_all(args.out, args.seed, args.random, types)
     t1 = time.time()
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        drc_all = pool.submit(run_drc, gds, "LHC_ALL", args.out / "drc_all")
-        drc_abut = pool.submit(run_drc, gds, "LHC_ABUT", args.out / "drc_abut")
-        lvs = check_lvs(gds, all_cases, args.out, max(1, args.jobs - 2))
+    # the two DRC runs side by side (half the jobs each), then LVS on every job
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        drc_all = pool.submit(run_drc, gds, "LHC_ALL", args.out / "drc_all", max(1, args.jobs // 2))
+        drc_abut = pool.submit(run_drc, gds, "LHC_ABUT", args.out / "drc_abut", max(1, args.jobs // 2))
         drc_all_v, drc_abut_v = drc_all.result(), drc_abut.result()
+    lvs = check_lvs(gds, all_cases, args.out, args.jobs)
     t2 = time.time()
     summary = {
         "seed": args.seed,

@@ -9,6 +9,7 @@ error, a crash) fails the run, and an unlisted failing test fails the run as usu
 
     python -m verify.unmet            # print the list with its row count (CI prints it last)
     python -m verify.unmet --count    # the row count only
+    python -m verify.unmet --readme   # rewrite the README's table of the list
 
 ``LHC_UNMET`` names another list (the tests of the mechanism use throw-away lists).
 """
@@ -82,11 +83,35 @@ def table(rows: list[Row]) -> str:
     return "\n".join(lines)
 
 
+README_BEGIN = "<!-- unmet list: python -m verify.unmet --readme -->"
+README_END = "<!-- end of unmet list -->"
+
+
+def markdown(rows: list[Row]) -> str:
+    out = [f"{len(rows)} row{'s' if len(rows) != 1 else ''} today.", "",
+           "| id | issue | figure | target | measured today | test |", "|---|---:|---|---|---|---|"]
+    for r in rows:
+        cells = [r.id, str(r.issue), r.figure, r.target, f"{r.measured} ({r.conditions})", f"`{r.test}`"]
+        out.append("| " + " | ".join(c.replace("|", "/") for c in cells) + " |")
+    return "\n".join(out)
+
+
+def readme_with_list(text: str, rows: list[Row]) -> str:
+    """The README with the table between its markers replaced by the list's."""
+    a, b = text.index(README_BEGIN) + len(README_BEGIN), text.index(README_END)
+    return text[:a] + "\n" + markdown(rows) + "\n" + text[b:]
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--count", action="store_true", help="print the row count only")
+    ap.add_argument("--readme", action="store_true", help="rewrite the README's table of the list")
     args = ap.parse_args(argv)
     rows = load()
+    if args.readme:
+        readme = REPO / "README.md"
+        readme.write_text(readme_with_list(readme.read_text(), rows))
+        return 0
     print(len(rows) if args.count else table(rows))
     return 0
 

@@ -34,6 +34,46 @@ exit status 2 and one line (`tests/test_kit.py`):
 leakheader-cellkit: kit 'nokit' not found at /opt/pdk/nokit (set PDK_ROOT / LHC_KIT)
 ```
 
+## What is not met yet: the one list
+
+`unmet.toml` holds every figure the project states or an issue asks for that is not met yet:
+the figure and its target, the value measured today with its conditions, the test that
+checks it and the issue. `make unmet` prints it; CI prints it last. The test runner marks
+exactly the listed tests as strict expected failures (`verify/unmet.py`, `tests/conftest.py`):
+a listed test that passes fails the run (the figure is met: its row must go), a listed test
+that errors instead of failing its assertion fails the run, and every other test must pass.
+Nothing else is skipped (a test greps the tests for skip and expected-failure markers).
+`make release` tags `v<version>` (the version is written once, in `cellkit/__init__.py`) with
+notes from the log, and refuses with exit 2, printing the list, while the list holds a row.
+
+<!-- unmet list: python -m verify.unmet --readme -->
+13 rows today.
+
+| id | issue | figure | target | measured today | test |
+|---|---:|---|---|---|---|
+| sensed-monotonic-tt | 15 | extracted sensor: ring frequency rises monotonically from -40 to 125 C at tt | oscillates at every point of -40, -20, 0, 27, 50, 75, 100, 125 C, f rising | -40 C: no oscillation (VDDL falls from 0.247 V, the ring stops); -20 C: ngspice stops (timestep too small at ringclk); 0 C: 219 Hz; 27-125 C: 1.86 kHz-1.11 MHz, monotonic (Magic-extracted sensor block, front end (header, ring, converter, clock buffers), VDD 1.2 V, tt) | `tests/test_block.py::test_sensed_monotonic_minus40_to_125[tt]` |
+| sensed-monotonic-ss | 15 | extracted sensor: ring frequency rises monotonically from -40 to 125 C at ss | oscillates at -40, 27 and 125 C, f rising | -40 C: ngspice stops (timestep too small at the start stage's output); 27 C: 507 Hz; 125 C: 418 kHz (Magic-extracted sensor block, front end, VDD 1.2 V, ss) | `tests/test_block.py::test_sensed_monotonic_minus40_to_125[ss]` |
+| sensed-monotonic-ff | 15 | extracted sensor: ring frequency rises monotonically from -40 to 125 C at ff | oscillates at -40, 27 and 125 C, f rising | -40 C: no oscillation (VDDL collapses); 27 C: 6.83 kHz; 125 C: 3.16 MHz (Magic-extracted sensor block, front end, VDD 1.2 V, ff) | `tests/test_block.py::test_sensed_monotonic_minus40_to_125[ff]` |
+| cold-end-1k-1s | 8 | 1 K of resolution at ss -40 C within one second of counting | <= 1 s | 9.46 s: 7.58 ring periods at 0.801 Hz (VDDL 0.266 V) (schematic header (CDL) + design ring, header-fed transient, ss, -40 C, VDD 1.2 V; sensitivity from the design's tt fit) | `tests/test_sensor.py::test_cold_end_one_kelvin_within_a_second` |
+| converter-power | 25 | split-level converter power not above the ring and header's | P(converter) <= P(ring + header) | 43.4 nW against 0.0567 nW (ring 5.04 kHz at VDDL 0.329 V) (schematic (CDL), tt, 27 C, VDD 1.2 V; converter on ideal supplies driven at the ring's frequency) | `tests/test_sensor.py::test_converter_power_below_ring_and_header` |
+| vddl-band-ff-cold | 15 | the stated VDDL band (sensor/design.json, all corners) holds every corner's measured VDDL | 0.237 V <= VDDL <= 0.498 V | ff -40 C: 0.2270 / 0.2277 / 0.2286 V at VDD 1.08 / 1.20 / 1.32 V (schematic header (CDL) + design ring, header-fed transient, ff, -40 C) | `tests/test_sensor.py::test_vddl_band_covers_ff_cold` |
+| long-channel-drc | 23 | every declared parameter set clean in the kit DRC | 0 violations | M1.b 6, LU.d 1, LU.d1 1 over the 4 long-channel sets of tests/cases/long_channel.py (l 1.16-1.945 um) (kit run_drc.py --no_density, main and extra decks) | `tests/test_cells.py::test_long_channel_sets_drc_clean` |
+| sensor-block-area | 14 | sensor block die within twice the area of its cells | die <= 2 x cell area (fill excluded) | die 107,403 um2 (484.32 x 221.76 um), cells 5,867 um2: 18.3x (block/run.py sensor, OpenROAD placement) | `tests/test_block.py::test_sensor_block_within_twice_its_cells` |
+| liberty-flop-complete | 22 | the flop's Liberty entries a tool reads: leakage, D and RESET_B capacitance, CLK internal power | cell_leakage_power and leakage_power per state; D and RESET_B rise/fall capacitance > 0; CLK internal_power | lhc_dfrn_1 at every corner: no leakage, D without capacitance, RESET_B rise_capacitance 0, CLK without internal_power (committed lib/leakheader_cellkit_<corner>.lib, all five corners) | `tests/test_liberty.py::test_flop_complete` |
+| liberty-flop-reset-type | 22 | the flop's RESET_B arc to QN typed preset (QN rises on reset) | RESET_B -> Q clear, RESET_B -> QN preset | RESET_B -> QN typed clear at every corner (committed Liberty, all five corners) | `tests/test_liberty.py::test_flop_reset_arc_types` |
+| lef-routing-layers | 24 | every routing layer a cell draws on is in its LEF macro | no drawn routing layer missing from the LEF | lhc_header_1: Metal3 and Metal4 drawn, not in the LEF (committed lib/leakheader_cellkit.lef against the drawn library variants) | `tests/test_views.py::test_lef_covers_every_routing_layer` |
+| verilog-reset-from-0 | 24 | the flop's Verilog model holds reset from time 0 | Q QN = 0 1 with RESET_B tied low through lhc_tielo from time 0 | Q QN = x x (Icarus, committed lib/leakheader_cellkit.v) | `tests/test_verilog.py::test_flop_reset_from_time_zero` |
+| hv-tap-fill | 21 | hv tap and hv fill (1, 2, 4 sites) as library cells in both domains | 8 library cells | none (tap and fill exist in lv only) (cellkit.cells variants) | `tests/test_cells.py::test_hv_tap_and_fill_are_library_cells` |
+<!-- end of unmet list -->
+
+Runs are bounded by count, never by seconds: ngspice by simulated time, a step limit and a
+counted number of retries (an abort is reported with ngspice's message), one thread per
+ngspice run in its own folder under `build/spice/`; parallel runs share the CPUs this process
+may use (`cellkit.cpu_count`, `cpu_share`: the two library DRC runs get half each, then LVS
+one process per CPU; the two test blocks half each for OpenROAD and their DRC). The one
+random choice, the library sweep's parameter sets, has a fixed seed that the sweep prints;
+OpenROAD's placement and routing here make no random choice.
+
 ## Layout of the repository
 
 | folder | what |
