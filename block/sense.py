@@ -93,7 +93,7 @@ def extract(gds: Path, out: Path) -> Path:
     env = kit.env()
     with (out / "magic.log").open("w") as fh:
         subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(tcl)],
-                       cwd=out, env=env, stdout=fh, stderr=subprocess.STDOUT, check=True, timeout=1800)
+                       cwd=out, env=env, stdout=fh, stderr=subprocess.STDOUT, check=True)
     if not spc.exists():
         raise RuntimeError(f"Magic wrote no netlist; see {out / 'magic.log'}")
     return spc
@@ -445,9 +445,9 @@ def run_point(netlist: Path, corner: str, temp: float, periods: int | None = Non
             err = None
             try:
                 spice.run_deck(deck(netlist, corner, temp, tstop, "wave.txt", tmax=tmax, v0=v0,
-                                    extra=f"reltol={RELTOL}", counters=counters), name, timeout=3000)
+                                    extra=f"reltol={RELTOL}", counters=counters), name)
             except spice.SpiceError as e:  # recorded with the point, never dropped
-                err = [ln for ln in str(e).splitlines() if "timestep" in ln.lower() or "error" in ln.lower()][-4:]
+                err = [spice.abort_note(e)]  # "abort: <ngspice's error lines>"
                 errors.append(err)
             wave = fresh_wave(d)
             res = analyse(wave) if wave else {"f_hz": math.nan, "ring_rises": 0}
@@ -536,9 +536,9 @@ def replay_counters(netlist: Path, point: dict[str, Any]) -> dict[str, Any]:
     t0 = time.time()
     err = None
     try:
-        spice.run_deck(replay_deck(netlist, point["corner"], point["temp_c"], clk, "wave.txt"), name, timeout=3000)
+        spice.run_deck(replay_deck(netlist, point["corner"], point["temp_c"], clk, "wave.txt"), name)
     except spice.SpiceError as e:  # recorded, never dropped: the point then fails its check
-        err = [ln for ln in str(e).splitlines() if "timestep" in ln.lower() or "error" in ln.lower()][-4:]
+        err = [spice.abort_note(e)]
     wave = fresh_wave(spice.run_dir(name))
     if not wave:
         return {"spice_error": err or ["no wave"], "rcnt_seen": [], "rcnt_errors": [], "clock_points": len(clk)}

@@ -8,20 +8,25 @@ Usage::
     many = spice.run_many([(deck1, "a"), (deck2, "b")])
 
 * Each deck runs in its own directory ``build/spice/<name>/`` next to a copy of the kit's
-  ``.spiceinit`` (copied at run time, never committed), with ``PDK=<kit name>`` in the
+  ``.spiceinit`` with ``set num_threads=1`` appended (written at run time, never committed;
+  one thread per ngspice, as we run decks side by side), with ``PDK=<kit name>`` in the
   environment (``kit.env``: this machine presets ``PDK=sky130A``, which breaks the kit's
   OSDI paths).
 * Results are every ``name = value`` line ngspice prints (``.meas`` results, ``print``
   and ``echo`` lines in a ``.control`` block); failed measurements come back as ``nan``.
 * ``wrdata`` files written into the run directory are read with :func:`read_wrdata`.
+* No run has a wall-clock limit (a result must not depend on the machine's load): a deck
+  bounds itself by its simulated time and step limit (tmax), callers retry a counted number
+  of times. An ngspice abort raises :class:`SpiceError` carrying ngspice's own error lines
+  (``reason``); :func:`abort_note` makes the ``abort: <message>`` a result point keeps.
 """
 from __future__ import annotations
 
 import math
 import os
 import re
-import shutil
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import Sequence
@@ -34,10 +39,45 @@ BUILD = REPO / "build" / "spice"
 # "name = value" as printed by .meas, meas, print and our own echo lines.
 _RESULT = re.compile(r"^\s*([A-Za-z_][\w().\[\]:#]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
 _FAILED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*failed", re.IGNORECASE)
+# appended to every run's .spiceinit: an OpenMP build of ngspice takes its thread count from
+# this variable (default 2), not from OMP_NUM_THREADS
+THREADS_LINE = "set num_threads=1"
+# ngspice's own lines that say why a run stopped, and its batch-mode footer after any failed
+# run, which says nothing about the cause
+_ABORT_LINE = re.compile(r"error|timestep too small|singular matrix|aborted|could not|"
+                         r"iteration limit|no convergence|fatal", re.IGNORECASE)
+_FOOTER = ("incomplete or empty netlist", 'no ".plot", ".print"', "no simulations run")
+ABORT = "abort: "  # how a result point names an ngspice abort (abort_note)
 
 
 class SpiceError(RuntimeError):
-    """ngspice did not run the deck to its end (stderr/log tail in the message)."""
+    """ngspice did not run the deck to its end. ``reason``: ngspice's own error lines; the
+    message is ``<name>: ngspice abort (exit N): <reason>`` followed by the log's tail."""
+
+    def __init__(self, name: str, returncode: int, reason: str, tail: str = "") -> None:
+        super().__init__(f"{name}: ngspice abort (exit {returncode}): {reason}" + (f"\n{tail}" if tail else ""))
+        self.name, self.returncode, self.reason = name, returncode, reason
+
+
+def abort_reason(output: str, lines: int = 4) -> str:
+    """ngspice's own words for why a run stopped: its last ``lines`` error lines (the cause
+    comes last), whitespace folded, '; '-joined (repeats and the batch-mode footer left out)."""
+    found: list[str] = []
+    for ln in output.splitlines():
+        s = " ".join(ln.split())
+        if s and _ABORT_LINE.search(s) and not any(f in s for f in _FOOTER) and s not in found:
+            found.append(s)
+    return "; ".join(found[-lines:]) or "ngspice printed no error line (see stdout.log)"
+
+
+def abort_note(e: SpiceError) -> str:
+    """The note a result point keeps for an aborted run: ``abort: <ngspice's message>``."""
+    return ABORT + e.reason
+
+
+def is_abort(note: str) -> bool:
+    """Whether a point's note records an ngspice abort (:func:`abort_note`)."""
+    return note.startswith(ABORT)
 
 
 def models_dir() -> Path:
@@ -76,13 +116,30 @@ def parse_output(text: str) -> dict[str, float]:
     return out
 
 
-def run_deck(text: str, name: str, timeout: float = 600.0) -> dict[str, float]:
+_folders: dict[Path, threading.Lock] = {}
+_folders_lock = threading.Lock()
+
+
+def _folder(d: Path) -> threading.Lock:
+    """One lock per run directory: two threads given the same name take turns, never share it."""
+    with _folders_lock:
+        return _folders.setdefault(d, threading.Lock())
+
+
+def run_deck(text: str, name: str) -> dict[str, float]:
     """Run one deck with ``ngspice -b`` in ``build/spice/<name>/``; return its results.
 
-    Raises :class:`SpiceError` if ngspice exits non-zero or times out.
+    Raises :class:`SpiceError` (with ngspice's own error lines) if ngspice exits non-zero or
+    reports an aborted analysis. There is no wall-clock limit: the deck's simulated time and
+    step limit bound the run.
     """
     spiceinit = kit.path(kit.SPICEINIT)  # before the run directory: a wrong kit writes nothing
     d = run_dir(name)
+    with _folder(d):
+        return _run_in(d, text, name, spiceinit)
+
+
+def _run_in(d: Path, text: str, name: str, spiceinit: Path) -> dict[str, float]:
     d.mkdir(parents=True, exist_ok=True)
     log = d / "stdout.log"
     if (os.environ.get("LHC_SPICE_REUSE") == "1" and log.exists() and (d / "deck.sp").exists()
@@ -92,40 +149,36 @@ def run_deck(text: str, name: str, timeout: float = 600.0) -> dict[str, float]:
         out = log.read_text().split("\n--- stderr ---\n")[0]
         if "simulation(s) aborted" not in out:
             return parse_output(out)
-    shutil.copyfile(spiceinit, d / ".spiceinit")
+    (d / ".spiceinit").write_text(spiceinit.read_text().rstrip("\n") + f"\n\n{THREADS_LINE}\n")
     (d / "deck.sp").write_text(text)
-    try:
-        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=_env(), capture_output=True,
-                           text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as e:
-        raise SpiceError(f"{name}: ngspice timed out after {timeout} s") from e
+    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=_env(), capture_output=True, text=True)
     (d / "stdout.log").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
     if p.returncode != 0 or "simulation(s) aborted" in p.stdout:
-        tail = "\n".join((p.stdout + p.stderr).splitlines()[-15:])
-        raise SpiceError(f"{name}: ngspice exit {p.returncode}\n{tail}")
+        out = p.stdout + p.stderr
+        raise SpiceError(name, p.returncode, abort_reason(out), "\n".join(out.splitlines()[-15:]))
     return parse_output(p.stdout)
 
 
-def _safe(item: tuple[str, str], timeout: float) -> dict[str, float]:
+def _safe(item: tuple[str, str]) -> dict[str, float]:
     try:
-        return run_deck(item[0], item[1], timeout)
+        return run_deck(item[0], item[1])
     except SpiceError as e:
-        return {"error": math.nan, "_message": str(e)}  # type: ignore[dict-item]
+        return {"error": math.nan, "_message": str(e), "_abort": abort_note(e)}  # type: ignore[dict-item]
 
 
 def run_many(decks: Sequence[tuple[str, str]], workers: int | None = None,
-             timeout: float = 600.0, strict: bool = False) -> list[dict[str, float]]:
+             strict: bool = False) -> list[dict[str, float]]:
     """Run ``(text, name)`` decks in parallel ngspice processes, results in input order.
 
     ``workers`` defaults to ``cellkit.cpu_count()``. With ``strict=False`` a failing deck gives
-    ``{"error": nan, "_message": ...}`` instead of raising, so one bad point does not
-    lose a whole sweep.
+    ``{"error": nan, "_message": <SpiceError text>, "_abort": "abort: <ngspice's message>"}``
+    instead of raising, so one bad point does not lose a whole sweep.
     """
     n = workers or cpu_count() or 1
     with ThreadPoolExecutor(max_workers=n) as ex:  # each worker waits on its own ngspice process
         if strict:
-            return list(ex.map(lambda it: run_deck(it[0], it[1], timeout), decks))
-        return list(ex.map(lambda it: _safe(it, timeout), decks))
+            return list(ex.map(lambda it: run_deck(it[0], it[1]), decks))
+        return list(ex.map(_safe, decks))
 
 
 def read_wrdata(path: Path | str, names: Sequence[str]) -> dict[str, list[float]]:

@@ -16,6 +16,15 @@ REPO = Path(__file__).resolve().parent.parent
 CDL = REPO / "cdl"
 GMIN = 1e-18  # header currents reach fA: the default gmin (1e-12 S) would swamp them
 VDD_NOM = 1.2
+# ring_point's runs have no wall-clock limit; they are bounded by count: the window
+# (RING_PERIODS of the guess), the step limit tstop/RING_STEPS, a counted number of tries,
+# and at most RING_POINTS time points per run (ngspice's "stop after"; a run of RING_PERIODS
+# ring periods took 3000-3800 at tt 27 C), where a guess far too low (a window of millions
+# of ring periods) ends whatever the machine's load
+RING_PERIODS = 10.0
+RING_STEPS = 3000
+RING_POINTS = 10 * RING_STEPS
+STOPPED = "simulation interrupted"  # what ngspice prints when "stop after" ends a run
 
 
 @dataclass(frozen=True)
@@ -212,16 +221,19 @@ def analyse(cols: dict[str, list[float]], vdd: float, has_conv: bool, ncyc: int 
 def osc_point(hdr_sub: str, ring_sub: str, corner: str, temp: float, vdd: float, name: str,
               f_guess: float, conv_sub: str = "", conv_vddl_node: str = "VDDL",
               tries: int = 3, vpre: float | None = None) -> OscResult:
-    """Transient long enough for ~8 periods at ``f_guess``; lengthen if fewer edges seen."""
+    """Transient long enough for ~8 periods at ``f_guess``; lengthen if fewer edges seen.
+
+    Bounded by count: ``tries`` windows, each 6x the last, step limit tstop/4000
+    (tran_deck); an ngspice abort ends the point with ``note = "abort: <message>"``."""
     tstop = 8.0 / f_guess
     last = OscResult(False, note="not run")
     for _ in range(tries):
         wr = "osc.dat"
         deck = tran_deck(hdr_sub, ring_sub, corner, temp, vdd, tstop, wr, conv_sub, conv_vddl_node, vpre)
         try:
-            spice.run_deck(deck, name, timeout=300)
-        except spice.SpiceError as e:
-            return OscResult(False, note=str(e).splitlines()[0])
+            spice.run_deck(deck, name)
+        except spice.SpiceError as e:  # kept as a point: "abort: <ngspice's message>"
+            return OscResult(False, note=spice.abort_note(e))
         names = ["v(rout)", "v(vddl)", "i(vdd)"] + (["v(cout)", "i(vddc)"] if conv_sub else [])
         cols = spice.read_wrdata(spice.run_dir(name) / wr, names)
         last = analyse(cols, vdd, bool(conv_sub))
@@ -272,6 +284,8 @@ def apparent_dT(f_nom: float, f_other: float, a: float, b: float) -> float:
 
 def ring_fixed_deck(ring_sub: str, corner: str, temp: float, v: float, tstop: float,
                     wrfile: str, conv_sub: str = "", vdd: float = VDD_NOM) -> str:
+    """Ring (and converter) at a fixed VDDL = v: step limit tstop/RING_STEPS, at most
+    RING_POINTS time points (the run stops there and writes what it has)."""
     conv = ""
     vecs = "v(rout) v(VDDL) i(Vddl)"
     if conv_sub:
@@ -280,30 +294,41 @@ def ring_fixed_deck(ring_sub: str, corner: str, temp: float, v: float, tstop: fl
     return (_head(corner, temp) + ring_sub + f"Vddl VDDL 0 {v:g}\n"
             "Ben EN 0 V = v(VDDL) * u(time - 1e-9)\nXring EN rout VDDL 0 lhc_ring7\n" + conv +
             f".control\nset wr_singlescale\nset wr_vecnames\nop\nlet istat = -i(Vddl)\nprint istat\n"
-            f"tran {tstop / 3000:g} {tstop:g}\nwrdata {wrfile} {vecs}\n.endc\n.end\n")
+            f"stop after {RING_POINTS}\ntran {tstop / RING_STEPS:g} {tstop:g}\nwrdata {wrfile} {vecs}\n.endc\n.end\n")
 
 
 def ring_point(ring_sub: str, corner: str, temp: float, v: float, name: str, f_guess: float,
                conv_sub: str = "", vdd: float = VDD_NOM, tries: int = 4) -> OscResult:
-    """Ring (and converter) at a fixed VDDL = v: frequency, swing, supply powers."""
-    tstop = 10.0 / f_guess
+    """Ring (and converter) at a fixed VDDL = v: frequency, swing, supply powers.
+
+    Bounded by count (see RING_POINTS): ``tries`` windows, the first RING_PERIODS periods of
+    ``f_guess``. An ngspice abort ends the point with ``note = "abort: <message>"``. A run
+    stopped at RING_POINTS had a window far too long (and so too coarse a step limit): the
+    next one is RING_PERIODS periods of the edges it saw."""
+    tstop = RING_PERIODS / f_guess
     last = OscResult(False, note="not run")
     names = ["v(rout)", "v(vddl)", "i(vddl)"] + (["v(cout)", "i(vddc)"] if conv_sub else [])
     for _ in range(tries):
         try:
-            spice.run_deck(ring_fixed_deck(ring_sub, corner, temp, v, tstop, "osc.dat", conv_sub, vdd),
-                           name, timeout=300)
-        except spice.SpiceError as e:
-            return OscResult(False, note=str(e).splitlines()[0])
+            spice.run_deck(ring_fixed_deck(ring_sub, corner, temp, v, tstop, "osc.dat", conv_sub, vdd), name)
+        except spice.SpiceError as e:  # kept as a point: "abort: <ngspice's message>"
+            return OscResult(False, note=spice.abort_note(e))
         path = spice.run_dir(name) / "osc.dat"
         cols = spice.read_wrdata(path, names)
         path.unlink(missing_ok=True)  # waveforms are not kept
         cols["i(vdd)"] = cols.pop("i(vddl)")
+        t = cols["time"]
+        edges = _crossings(t, cols["v(rout)"], [v / 2] * len(t))
+        if STOPPED in (spice.run_dir(name) / "stdout.log").read_text():  # at RING_POINTS
+            last = OscResult(False, note=f"stopped at {RING_POINTS} time points, t = {t[-1]:.3g} of {tstop:.3g} s")
+            if len(edges) < 3:
+                return last  # a longer window would stop at the same count
+            tstop = RING_PERIODS * (edges[-1] - edges[0]) / (len(edges) - 1)
+            continue
         last = analyse(cols, vdd, bool(conv_sub), ncyc=3)
         if last.ok:
             last.p_hdr = last.p_hdr / vdd * v  # power drawn from VDDL itself
             return last
-        edges = _crossings(cols["time"], cols["v(rout)"], [v / 2] * len(cols["time"]))
         # a few edges already tell the period; none means at least 8x longer
         tstop = 1.3 * tstop * 6 / (len(edges) - 1) if len(edges) >= 3 else tstop * 8
     return last
@@ -320,11 +345,12 @@ def ring_guess(ring_sub: str, corner: str, temp: float, v: float, r: Ring, name:
 
 
 def header_iv(h_sub: str, corner: str, temp: float, vdd: float, vgrid: list[float],
-              name: str) -> list[float]:
+              name: str, aborts: list[str] | None = None) -> list[float]:
     """Header output current at each forced VDDL in ``vgrid`` (one ngspice DC sweep).
 
     A sweep that does not converge is retried downwards from the top of the grid (the
-    fA-level nodes of a faulted stack find their OP more easily there), then nan.
+    fA-level nodes of a faulted stack find their OP more easily there), then nan; each
+    ngspice abort is appended to ``aborts`` (if given) as ``"abort: <message>"``.
     """
     step = vgrid[1] - vgrid[0]
     for lo, hi, st in ((vgrid[0], vgrid[-1] + step / 2, step), (vgrid[-1], vgrid[0] - step / 2, -step)):
@@ -333,7 +359,9 @@ def header_iv(h_sub: str, corner: str, temp: float, vdd: float, vgrid: list[floa
              "wrdata iv.dat i(Vf)\n.endc\n.end\n")
         try:
             spice.run_deck(d, name)
-        except spice.SpiceError:
+        except spice.SpiceError as e:
+            if aborts is not None:
+                aborts.append(spice.abort_note(e))
             continue
         cols = spice.read_wrdata(spice.run_dir(name) / "iv.dat", ["i(vf)"])
         iv = cols["i(vf)"][: len(vgrid)]  # current into VDDL's forcing source

@@ -8,18 +8,27 @@ with the design in sensor/design.json), by both methods:
   the header's I(V) from a DC sweep, on a grid that covers the cold point, refined to
   10 mV around the crossing (header I(V) with abstol 1e-16 A: see HIV_ABSTOL);
 * header-fed transient (bench.tran_deck + bench.analyse) started at the equilibrium VDDL,
-  about 8 periods, step limit period/500, gmin 1e-18, 1800 s timeout (abstol 1e-17 A after
-  two ngspice aborts at the project's 1e-18 A).
+  about 8 periods, step limit period/500, gmin 1e-18 (abstol 1e-17 A after two ngspice
+  aborts at the project's 1e-18 A).
+
+No run has a wall-clock limit: ring points are bounded as bench.ring_point says (window in
+periods, step limit, counted tries, bench.RING_POINTS time points a run), the header-fed
+transient by TRAN_TRIES runs from TRAN_PERIODS periods (3x longer after too few edges, 10 %
+after an abort) at a step limit of period/500. An ngspice abort is kept in the point's note as ``abort: <ngspice's message>``.
 
 It also records why the study left these points blank (``study_chain`` replays its ring
 sweep; ``--replay cached|none`` skips new replays). Writes build/coldend/results.json and
 reports/coldend.md; every point is cached in build/coldend/points, so a rerun resumes.
+The committed reports/coldend.md predates the count bounds: it was made with wall-clock
+limits (1800 s a header-fed transient, 300 s a ring run) and abort notes without ngspice's
+message; it has not been regenerated since.
 """
 from __future__ import annotations
 
 import argparse
 import json
 import math
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -33,7 +42,8 @@ PTS = OUT / "points"
 REPORT = REPO / "reports" / "coldend.md"
 DESIGN = REPO / "sensor" / "design.json"
 WORKERS = 3  # ngspice processes at a time: the machine is shared
-TRAN_TIMEOUT = 1800.0  # s: a 1 Hz ring needs ~8 s simulated with ~4000 steps
+TRAN_PERIODS = 8.0  # header-fed window in periods of the equilibrium frequency
+TRAN_TRIES = 4      # header-fed runs per point: aborts and too-short windows together
 # (corner, temp C, VDD): the brief's points first; ss -20/0 C give a 4-point ss fit
 CONDITIONS: list[tuple[str, float, float]] = [
     ("ss", -40.0, 1.2), ("ss", 27.0, 1.2), ("ff", -40.0, 1.2), ("ff", 27.0, 1.2),
@@ -59,14 +69,23 @@ def _key(c: str, t: float, vdd: float) -> str:
     return f"{c}_{t:g}_{vdd:g}"
 
 
+_locks: dict[Path, threading.Lock] = {}
+_locks_guard = threading.Lock()
+
+
 def _cached(path: Path, fn):  # type: ignore[no-untyped-def]
-    """JSON cache of one point: rerunning the script only simulates what is missing."""
-    if path.exists():
-        return json.loads(path.read_text())
-    val = fn()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(val))
-    return val
+    """JSON cache of one point: rerunning the script only simulates what is missing. The VDD
+    conditions of one corner/temperature share ring points and run side by side: one lock a
+    point, so a point is simulated once, in its own run folder, and the other waits for it."""
+    with _locks_guard:
+        lock = _locks.setdefault(path, threading.Lock())
+    with lock:
+        if path.exists():
+            return json.loads(path.read_text())
+        val = fn()
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(val))
+        return val
 
 
 def header_iv(hs: str, c: str, t: float, vdd: float) -> dict[str, object]:
@@ -82,22 +101,26 @@ def header_iv(hs: str, c: str, t: float, vdd: float) -> dict[str, object]:
     return {"v": HIV_GRID, "i": iv, "gmin_stepping_failed": "gmin stepping failed" in log}
 
 
-def study_header_iv(hs: str, c: str, t: float, vdd: float) -> list[float]:
-    """The study's own header_iv (abstol 1e-18) on its grid: for the diagnosis only."""
-    return bench.header_iv(hs, c, t, vdd, COARSE, f"ce_study_hiv_{_key(c, t, vdd)}")
+def study_header_iv(hs: str, c: str, t: float, vdd: float) -> dict[str, list]:
+    """The study's own header_iv (abstol 1e-18) on its grid, with its sweeps' ngspice aborts
+    ("abort: <message>"): for the diagnosis only."""
+    aborts: list[str] = []
+    iv = bench.header_iv(hs, c, t, vdd, COARSE, f"ce_study_hiv_{_key(c, t, vdd)}", aborts)
+    return {"i": iv, "aborts": aborts}
 
 
 def ring_at(rs: str, c: str, t: float, v: float, f_guess: float) -> dict[str, object]:
     """bench.ring_point at fixed VDDL. ``f_guess`` is kept high on purpose: ring_point
     lengthens a run that shows too few edges (cheap: a static ring takes big steps),
-    whereas a guess far too low makes one run of millions of periods (the study's timeout).
-    ngspice sometimes aborts ("timestep too small" on the enable or supply branch, abstol
-    1e-18 A); ring_point gives up on the first abort, so retry with another run length,
-    which changes the step sequence."""
+    whereas a guess far too low makes a window of very many periods (once the study's
+    wall-clock limit; now ring_point stops it at bench.RING_POINTS and sizes the next window
+    from its edges). ngspice sometimes aborts ("timestep too small" on the enable or supply
+    branch, abstol 1e-18 A); ring_point gives up on the first abort, so retry with another
+    run length, which changes the step sequence: four lengths, each abort kept."""
     notes = []
     for scale in (1.0, 1.37, 0.61, 2.3):
         o = bench.ring_point(rs, c, t, v, f"ce_ring_{c}_{t:g}_{v:g}", f_guess * scale, tries=7)
-        if o.ok or "ngspice exit" not in o.note:
+        if o.ok or not spice.is_abort(o.note):
             return {**o.as_dict(), "aborts_before": notes}
         notes.append(o.note)
     return {**o.as_dict(), "aborts_before": notes}
@@ -149,24 +172,24 @@ def header_fed(hs: str, rs: str, c: str, t: float, vdd: float, vpre: float, f_eq
     """Header + ring transient from VDDL = vpre, ~8 periods (bench.tran_deck, bench.analyse).
 
     tran_deck's print step is tstop/4000 (= period/500 over 8 periods), which is also
-    ngspice's step limit here; the run is lengthened 3x if fewer than 4 edges are seen."""
+    ngspice's step limit here; the run is lengthened 3x if fewer than 4 edges are seen.
+    Bounded by count: TRAN_TRIES runs in all, each abort kept with ngspice's message."""
     last: dict = {"ok": False, "note": "not run"}
     name = f"ce_tran_{_key(c, t, vdd)}"
-    tstop = 8.0 / f_eq
+    tstop = TRAN_PERIODS / f_eq
     aborts: list[str] = []
     abstol = "1e-18"
-    for _ in range(4):
+    for _ in range(TRAN_TRIES):
         deck = bench.tran_deck(hs, rs, c, t, vdd, tstop, "osc.dat", vpre=vpre)
         deck = deck.replace("abstol=1e-18", f"abstol={abstol}")
         try:
-            spice.run_deck(deck, name, timeout=TRAN_TIMEOUT)
+            spice.run_deck(deck, name)
         except spice.SpiceError as e:
-            if "timed out" in str(e):
-                return {"ok": False, "note": str(e).splitlines()[0], "tstop": tstop, "aborts": aborts}
             # "timestep too small" (enable/supply branch): retry once as is with a 10 %
             # longer window (another step sequence), then with abstol 1e-17 A (0.1-0.2 %
             # of the fA ring and header currents)
-            aborts.append(f"abstol {abstol}, tstop {tstop:.3g}: {str(e).splitlines()[0]}")
+            aborts.append(f"abstol {abstol}, tstop {tstop:.3g}: {spice.abort_note(e)}")
+            last = {"ok": False, "note": spice.abort_note(e), "tstop": tstop, "abstol": abstol}
             tstop *= 1.1
             if len(aborts) >= 2:
                 abstol = "1e-17"
@@ -179,14 +202,17 @@ def header_fed(hs: str, rs: str, c: str, t: float, vdd: float, vpre: float, f_eq
         if last["ok"]:
             return last
         tstop *= 3
-    last.setdefault("aborts", aborts)
+    # the aborts before the last run (an aborted last run is the note itself)
+    last.setdefault("aborts", aborts[:-1] if spice.is_abort(last["note"]) else aborts)
     return last
 
 
 def study_chain(rs: str, r: Ring, c: str, t: float) -> list[dict[str, object]]:
     """Replay the study's ring_curve (sensor/sweep.py) without its cache: ascending grid,
     first guess bench.ring_guess (floored at 1e-4 Hz), then 3x the last good frequency,
-    bench.ring_point with tries=3 and its 300 s timeout, an ngspice abort ends the point."""
+    bench.ring_point with tries=3, an ngspice abort ends the point (its note). The study ran
+    with a 300 s wall-clock limit a ring run; the replay is bounded by count instead
+    (bench.RING_POINTS), so a gap that limit made under load is not reproduced."""
     out = []
     f_prev = math.nan
     for v in COARSE:
@@ -227,7 +253,7 @@ def run_condition(hs: str, rs: str, cond: tuple[str, float, float]) -> dict:
     res: dict = {"corner": c, "temp": t, "vdd": vdd, "key": k,
                  "equilibrium": {"vddl": v_eq, "f": f_eq, "i": i_eq,
                                  "p": i_eq * vdd if not math.isnan(i_eq) else math.nan},
-                 "header_iv": hiv, "study_header_iv": {"v": COARSE, "i": study_hiv},
+                 "header_iv": hiv, "study_header_iv": {"v": COARSE, **study_hiv},
                  "ring": {f"{v:g}": curve[v] for v in sorted(curve)}}
     if 0 < v_eq < math.inf and not math.isnan(f_eq):
         res["transient"] = _cached(PTS / f"tran_{k}.json",
@@ -254,10 +280,15 @@ def _fmt(x: object, p: int = 3) -> str:
     return str(x)
 
 
+def _note_cell(note: str) -> str:
+    """A point's note in a table cell: an ngspice abort with its message, or what failed."""
+    return note.replace("|", "/") or "nan"
+
+
 def _tran_note(tr: dict) -> str:
     note = tr.get("note") or ("ok" if tr.get("ok") else "failed")
     if tr.get("aborts"):
-        note += f"; {len(tr['aborts'])} ngspice aborts (timestep too small) before"
+        note += f"; {len(tr['aborts'])} ngspice aborts before ({' / '.join(tr['aborts'])})"
         if tr.get("abstol") and tr["abstol"] != "1e-18":
             note += f", run with abstol {tr['abstol']} A"
     return note
@@ -273,7 +304,10 @@ def write_report(results: list[dict], fits: dict) -> str:
     w("Methods: **eq** = the study's equilibrium (ring f and mean current at fixed VDDL, "
       "interpolated on a 10 mV grid around the crossing with the header's I(V) from a DC sweep); "
       "**tran** = header + ring transient started at the equilibrium VDDL, about 8 periods, "
-      "mean VDDL and power over the last 2 periods (step limit period/500).\n")
+      "mean VDDL and power over the last 2 periods (step limit period/500). No wall-clock "
+      f"limit: ring runs are bounded by their window, step limit, tries and {bench.RING_POINTS} "
+      f"time points a run; a transient by {TRAN_TRIES} runs of {TRAN_PERIODS:g} periods or more. "
+      "An ngspice abort is shown as 'abort: <ngspice's message>'.\n")
     w("| corner | T (C) | VDD (V) | method | VDDL (V) | f (Hz) | power (W) | note |")
     w("|---|---|---|---|---|---|---|---|")
     for r in results:
@@ -306,7 +340,7 @@ def write_report(results: list[dict], fits: dict) -> str:
           f"about {conv_time(f, -40.0, fits['tt (design.json)']['b'])[1]:.2g} s of counting.\n")
     w("## Why the study left these blank\n")
     w(WHY)
-    w("\n## Replay of the study's ring sweep (VDD 1.2 V points; its grid, guesses, tries and timeout)\n")
+    w("\n## Replay of the study's ring sweep (VDD 1.2 V points; its grid, guesses and tries, bounded by count)\n")
     w("Per grid point: the frequency, or why the point is nan. 'eq' = the study's equilibrium from "
       "these ring points and the study's own header I(V) (abstol 1e-18).\n")
     w("| condition | " + " | ".join(f"{v:g} V" for v in COARSE) + " | eq VDDL, f |")
@@ -320,8 +354,7 @@ def write_report(results: list[dict], fits: dict) -> str:
             if x["ok"]:
                 cells.append(_fmt(x["freq"]))
             else:
-                n = x["note"]
-                cells.append("abort" if "exit" in n else "timeout" if "timed out" in n else n or "nan")
+                cells.append(_note_cell(x["note"]))
         e = r["study_replay_equilibrium"]
         w(f"| {r['key']} | " + " | ".join(cells) + f" | {_fmt(e[0])}, {_fmt(e[1])} |")
     w("\n## Header I(V) at the study's grid: study's sweep (abstol 1e-18) against this one (abstol 1e-16)\n")
@@ -333,6 +366,10 @@ def write_report(results: list[dict], fits: dict) -> str:
         w(f"| {r['key']} study | " + " | ".join(_fmt(abs(x) if isinstance(x, float) else x, 3)
                                                for x in r["study_header_iv"]["i"]) + " |")
         w(f"| {r['key']} here | " + " | ".join(_fmt(abs(x), 3) for x in mine) + " |")
+    aborted = [(r["key"], a) for r in results for a in r["study_header_iv"].get("aborts", [])]
+    if aborted:
+        w("\nThe study's sweeps that ngspice aborted (each direction is one run):\n")
+        w("\n".join(f"- {k}: {a}" for k, a in aborted))
     return "\n".join(L) + "\n"
 
 
@@ -342,8 +379,8 @@ WHY = "(filled in by main from the measured diagnosis)"
 def main() -> None:
     ap = argparse.ArgumentParser()
     ap.add_argument("--replay", choices=("run", "cached", "none"), default="run",
-                    help="replay the study's ring sweep (slow: its own guesses and 300 s "
-                         "timeouts), only report replays already cached, or skip it")
+                    help="replay the study's ring sweep (slow: its own guesses), only report "
+                         "replays already cached, or skip it")
     args = ap.parse_args()
     kit.require()  # before build/coldend: a wrong kit writes nothing
     OUT.mkdir(parents=True, exist_ok=True)
@@ -410,17 +447,17 @@ def why_text(res: list[dict]) -> str:
         r = by.get(k)
         rp = r.get("study_replay") if r else None
         if rp:
-            bad = [f"{x['v']:g} V ({'abort' if 'exit' in x['note'] else 'timeout' if 'timed out' in x['note'] else x['note'] or 'nan'})"
-                   for x in rp if not x["ok"]]
+            bad = [f"{x['v']:g} V ({_note_cell(x['note'])})" for x in rp if not x["ok"]]
             e = r["study_replay_equilibrium"]
             out.append(f"- **{k.replace('_', ' ')} V, study's ring sweep replayed:** first guess "
                        f"{_fmt(rp[0]['guess_hz'])} Hz (static current {_fmt(rp[0]['istat_static_A'])} A); "
                        f"nan points: {', '.join(bad) or 'none'}; its equilibrium: VDDL {_fmt(e[0])}, f {_fmt(e[1])}.")
     out.append("- The committed reports/header.md comes from commit 853cd60 ('some ss/ff cold ring "
-               "points timed out under load: gaps marked -'; the same bench.py and ring sweep as "
-               "now, 8 parallel ngspice). Where the replay above succeeds (a point the study "
-               "left blank), that gap was a load-dependent 300 s timeout, which this run cannot "
-               "reproduce; where the replay fails too, the cause is deterministic.")
+               "points timed out under load: gaps marked -'; the same ring sweep as now, 8 "
+               "parallel ngspice, then with a 300 s wall-clock limit a ring run). Where the "
+               "replay above succeeds (a point the study left blank), that gap was the "
+               "load-dependent limit, which runs bounded by count (as this replay) no longer "
+               "have; where the replay fails too, the cause is deterministic (its note).")
     s27 = by.get("ss_27_1.2")
     ex = ""
     if s27 and s27.get("study_replay"):
@@ -433,10 +470,11 @@ def why_text(res: list[dict]) -> str:
               f"and the {st(hi)} {hi:g} V point)")
     # own ring points that aborted at every run length (none of them is next to a crossing)
     still = ", ".join(sorted({f"{r['corner']} {r['temp']:g} C {v} V" for r in res
-                              for v, o in r["ring"].items() if not o["ok"] and "exit" in o["note"]}))
-    out.append("- Mechanism in bench.py: `ring_point` returns nan on the first SpiceError without a "
-               "retry. Apart from 'no rising edge' at the lowest grid point, the nan ring points "
-               "in the replays are ngspice aborts ('timestep too small' on the enable B-source "
+                              for v, o in r["ring"].items() if not o["ok"] and spice.is_abort(o["note"])}))
+    out.append("- Mechanism in bench.py: `ring_point` ends the point (no frequency, note 'abort: "
+               "<ngspice's message>') on the first SpiceError without a retry. Apart from 'no "
+               "rising edge' at the lowest grid point, the nan ring points in the replays are "
+               "ngspice aborts ('timestep too small' on the enable B-source "
                "or VDDL source branch, abstol 1e-18 A); here `ring_at` retries with other run "
                f"lengths, which got all but these: {still or 'none'}. A nan ring point at either end of the crossing's "
                f"interval blanks the equilibrium{ex}; when only points above the crossing survive, "

@@ -12,6 +12,12 @@ Each candidate is a SPICE subcircuit ``<name> A Y VDDL VDD VSS`` built as text h
     temperature, 5 fF on Y, 4 periods; Y's settled levels, 20-80 % edges, delays and the
     average power from VDD and VDDL over the last two periods.
 
+No run has a wall-clock limit: a transient is bounded by its TRAN_PERIODS periods, its step
+limit (period/TRAN_STEPS) and ABSTOL_RETRIES counted retries; an ngspice abort is kept in
+the point as ``error = "abort: <ngspice's message>"``. The committed reports/converter.md
+predates this (its runs had a 300 s wall-clock limit, which three k4 transients hit) and has
+not been regenerated since.
+
 Results: build/convstudy/results.json and reports/converter.md.
 """
 from __future__ import annotations
@@ -51,7 +57,10 @@ def _header_supply_m40() -> dict[str, float]:
 
 I_HDR_M40 = _header_supply_m40()
 TARGET_FRAC = 0.10
-TRAN_TIMEOUT = 300.0  # s per transient (--timeout)
+TRAN_PERIODS = 4     # transient window in ring periods (the last two are measured)
+TRAN_STEPS = 200     # step limit: a period / TRAN_STEPS
+# an early-stopping transient runs again with these abstol values, one run each
+ABSTOL_RETRIES = (("abstol=1e-18", "abstol=1e-16"), ("abstol=1e-16", "abstol=1e-15"))
 # ring frequency (Hz) per corner and temperature, header-fed (reports/header.md); where the
 # header report has none (ss -40/27, ff -40/27) the brief's range, on the fast side for ff
 F_RING = {("tt", -40.0): 6.47, ("tt", 27.0): 5.06e3, ("tt", 125.0): 2.24e6,
@@ -296,7 +305,8 @@ def dc_result(name: str) -> dict[str, float]:
 def tran_deck(c: Cand, corner: str, temp: float, vddl: float, f: float, vdd: float = 1.2) -> str:
     per = 1.0 / f
     tr = per / 20          # ring edges are a sizeable part of the period
-    t2, t4 = 2 * per, 4 * per
+    t4 = TRAN_PERIODS * per
+    t2 = t4 - 2 * per  # the last two periods are measured
     hv, h = vdd / 2, vddl / 2
     ton = per / 4                                   # A rises at per/4 + k per
     meas = [
@@ -316,7 +326,7 @@ def tran_deck(c: Cand, corner: str, temp: float, vddl: float, f: float, vdd: flo
             f"Vddl VDDL 0 {vddl:g}\nVdd VDD 0 {vdd:g}\n"
             f"Va A 0 pulse(0 {vddl:g} {ton:g} {tr:g} {tr:g} {per / 2 - tr:g} {per:g})\n"
             f"X1 A Y VDDL VDD 0 {c.name}\nC1 Y 0 {C_LOAD:g}\n"
-            f".control\ntran {per / 2000:g} {t4:g} 0 {per / 200:g}\n" + "\n".join(meas) +
+            f".control\ntran {per / 2000:g} {t4:g} 0 {per / TRAN_STEPS:g}\n" + "\n".join(meas) +
             "\n.endc\n.end\n")
 
 
@@ -331,22 +341,22 @@ def stopped_early(name: str) -> bool:
     return "Timestep too small" in text or "aborted" in text
 
 
-def run(deck: str, name: str, timeout: float) -> dict[str, float]:
+def run(deck: str, name: str) -> dict[str, float]:
     """Run a deck. A transient that stops early ('timestep too small' on fA-level nodes at
-    -40 C) is retried with abstol 1e-16, then 1e-15 (transients only: the static load is a
-    DC operating point at 1e-18); a third early stop is an error."""
+    -40 C) is retried with abstol 1e-16, then 1e-15 (ABSTOL_RETRIES; transients only: the
+    static load is a DC operating point at 1e-18); a third early stop is an error, kept as
+    ``_message = "abort: <ngspice's message>"``."""
     try:
-        r = spice.run_deck(deck, name, timeout)
+        r = spice.run_deck(deck, name)
         if not stopped_early(name):
             return r
-        err = f"{name}: transient stopped early (timestep too small)"
+        log = (spice.run_dir(name) / "stdout.log").read_text()
+        err = spice.ABORT + spice.abort_reason(log) + " (transient stopped early)"
     except spice.SpiceError as e:
-        err = str(e).splitlines()[0]
-        if "timed out" in err:  # a slow run would only be slower with the retries
-            return {"error": math.nan, "_message": err}  # type: ignore[dict-item]
-    for a, b in (("abstol=1e-18", "abstol=1e-16"), ("abstol=1e-16", "abstol=1e-15")):
+        err = spice.abort_note(e)
+    for a, b in ABSTOL_RETRIES:
         if a in deck and "\ntran " in deck:
-            r = run(deck.replace(a, b), name, timeout)
+            r = run(deck.replace(a, b), name)
             return {**r, "retried": 1.0}
     return {"error": math.nan, "_message": err}  # type: ignore[dict-item]
 
@@ -363,7 +373,7 @@ def static_load(c: Cand, corners: tuple[str, ...]) -> list[dict]:
     def one(j: tuple) -> dict:
         corner, v, hi = j
         name = f"cs_dc_{c.name}_{corner}_{v:g}_{int(hi)}"
-        r = run(dc_deck(c, corner, v, hi), name, 300)
+        r = run(dc_deck(c, corner, v, hi), name)
         if "_message" not in r:
             r = dc_result(name)
         il, ia = r.get("il", math.nan), r.get("ia", math.nan)
@@ -385,8 +395,8 @@ def conversion(c: Cand, points: list[tuple], vdd: float = 1.2,
     def one(j: tuple) -> dict:
         corner, t, v = j
         f = freqs[corner] if freqs else F_RING[(corner, t)]
-        # -40 C runs cover seconds of fA-level nodes: allow time, but bounded
-        r = run(tran_deck(c, corner, t, v, f, vdd), f"cs_tr_{c.name}_{corner}_{t:g}_{v:g}_{vdd:g}", TRAN_TIMEOUT)
+        # -40 C runs cover seconds of fA-level nodes: bounded by periods, step limit, retries
+        r = run(tran_deck(c, corner, t, v, f, vdd), f"cs_tr_{c.name}_{corner}_{t:g}_{v:g}_{vdd:g}")
         return judge(c.name, corner, t, v, f, vdd, r)
     return pmap(one, points)
 
@@ -440,8 +450,10 @@ def write_report(res: dict) -> None:
     w.append("Generated by `PYTHONPATH=. python3 -m sensor.convstudy`; kit PSP models, gmin 1e-18, "
              "VDD 1.2 V unless said. Static load = current from the VDDL source plus, when A is high, "
              "from A's source (the ring takes it from VDDL); worst of A = 0 / A = VDDL. Header supply "
-             "at -40 C: tt 47 fA, ss 7.9 fA, ff 337 fA; target < 10 %. Conclusions and the "
-             "recommended netlist: last section.\n")
+             "at -40 C: tt 47 fA, ss 7.9 fA, ff 337 fA; target < 10 %. Runs are bounded by count, "
+             f"not seconds: {TRAN_PERIODS} periods, step limit period/{TRAN_STEPS}, "
+             f"{len(ABSTOL_RETRIES)} abstol retries. Conclusions and the recommended netlist: "
+             "last section.\n")
     w.append("## Candidates\n")
     for c in cands:
         w.append(f"- `{c['name']}`: {c['note']}")
@@ -487,16 +499,17 @@ def write_report(res: dict) -> None:
                  f"{fmt(r.get('y_max', math.nan))}/{fmt(r.get('y_min', math.nan))} | "
                  f"{fmt(r['y_high'])} | {fmt(r['y_low'])} | {fmt(r['t_rise'])}/{fmt(r['t_fall'])} | "
                  f"{fmt(r['d_rise'])}/{fmt(r['d_fall'])} | {fmt(r['p_vdd'])} | {fmt(r['p_vddl'])} | "
-                 f"{'yes' if r['ok'] else 'NO'}{' (' + r['error'][:40] + ')' if 'error' in r else ''} |")
+                 f"{'yes' if r['ok'] else 'NO'}{' (' + r['error'] + ')' if 'error' in r else ''} |")
     w.append("\n### Static-load detail (-40 C)\n")
     w.append("A = VDDL rows come from a DC sweep of A from 0 (continuation); 'fallback': ngspice "
-             "needed its transient-op fallback somewhere in that run.\n")
-    w.append("| cand | corner | VDDL | A | I(VDDL) | I(A src) | load | Y | fallback |")
+             "needed its transient-op fallback somewhere in that run; an aborted run shows "
+             "'abort: <ngspice's message>'.\n")
+    w.append("| cand | corner | VDDL | A | I(VDDL) | I(A src) | load | Y | fallback / abort |")
     w.append("|---|---|---|---|---|---|---|---|---|")
     for r in dc:
         w.append(f"| {r['cand']} | {r['corner']} | {r['vddl']:g} | {'VDDL' if r['a_high'] else '0'} | "
                  f"{fmt(r['i_vddl'])} | {fmt(r['i_a'])} | {fmt(r['load'])} | {fmt(r['y'])} | "
-                 f"{'yes' if r.get('op_fallback') else ''} |")
+                 f"{'yes' if r.get('op_fallback') else ''}{r.get('error', '')} |")
     # the hand-written conclusions below the marker survive a re-run (numbers above refresh)
     old = REPORT.read_text() if REPORT.exists() else ""
     kept = old.split(MARKER, 1)[1] if MARKER in old else "\n(to be written)\n"
@@ -504,18 +517,15 @@ def write_report(res: dict) -> None:
 
 
 def main() -> None:
-    global TRAN_TIMEOUT
     ap = argparse.ArgumentParser()
     ap.add_argument("--quick", action="store_true", help="tt only, -40 and 27 C, two candidates")
     ap.add_argument("--cands", default="", help="comma-separated candidate names (default all)")
     ap.add_argument("--no-tran", action="store_true", help="static load only")
     ap.add_argument("--temps", default="", help="comma-separated temperatures (default -40,27,125)")
-    ap.add_argument("--timeout", type=float, default=TRAN_TIMEOUT, help="s per transient")
     ap.add_argument("--report-only", action="store_true",
                     help="rewrite reports/converter.md from build/convstudy/results.json")
     ap.add_argument("--vdd-ends", action="store_true", help="also VDD 1.08/1.32 V for the candidates")
     args = ap.parse_args()
-    TRAN_TIMEOUT = args.timeout
     if args.report_only:
         write_report(json.loads((OUT / "results.json").read_text()))
         return

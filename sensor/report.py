@@ -3,6 +3,13 @@
 Writes reports/header.md (full mode) or build/sensor/header_quick.md (quick mode) and
 sensor/design.json (full mode). Method: ring characterised at fixed supplies (f, mean
 current), header I(V) from DC sweeps, operating point where the currents meet (see bench.py).
+
+Runs are bounded by count, not seconds (bench.ring_point: window, step limit, counted tries,
+bench.RING_POINTS time points a run); an aborted ring run keeps ``abort: <ngspice's message>``
+in its point's note. The committed reports/header.md predates this: its study ran with a
+300 s wall-clock limit a ring run; of its cold ss/ff '-' gaps, the ff ones were that limit
+under load, the ss ones ngspice aborts and an unconverged header I(V) (reports/coldend.md).
+It has not been regenerated since.
 """
 from __future__ import annotations
 
@@ -68,8 +75,9 @@ def _at(xs: list[float], temps: list[float], t: float) -> float:
 def vddl_at_corners(ev: dict, band_all: list[float]) -> dict[str, float]:
     """The header's VDDL at each library corner (process, VDD, temperature of
     template.CORNERS), for the characterisation. A corner the sweep did not solve (a cold
-    ss/ff point that timed out) takes the low end of the whole band: the slowest VDDL the
-    cells are stated to work at; the Liberty says so through ``vddl_source``."""
+    ss/ff point the committed study left blank: reports/coldend.md) takes the low end of the
+    whole band: the slowest VDDL the cells are stated to work at; the Liberty says so through
+    ``vddl_source``."""
     from cellkit import template
     out = {}
     for name, process, vdd, temp in template.CORNERS:
@@ -163,7 +171,8 @@ def conv_check(band: list[float], corners: list[str], temps: list[float], ev: di
         hi, lo = r.get("yhi", math.nan), r.get("ylo", math.nan)
         out.append({"corner": c, "temp": t, "vddl": v, "f": f, "y_high": hi, "y_low": lo,
                     "p_nw": (-r.get("pconv", math.nan) * 1.2 - r.get("pl", math.nan) * v) * 1e9,
-                    "ok": hi > 0.9 * 1.2 and lo < 0.1 * 1.2})
+                    "ok": hi > 0.9 * 1.2 and lo < 0.1 * 1.2,
+                    **({"note": r["_abort"]} if "_abort" in r else {})})  # kept: "abort: <message>"
     return out
 
 
@@ -301,7 +310,8 @@ def main() -> None:
     for r in ver:
         w(f"| {r['temp']:g} | {'yes' if r['conv'] else 'no'} | {_fmt(r['f_eq'])} | {_fmt(r['freq'])} | "
           f"{_fmt(r['vddl_eq'])} | {_fmt(r['vddl'])} ({_fmt(r['vddl_min'])}-{_fmt(r['vddl_max'])}) | "
-          f"{_fmt(r['p_hdr'])} | {_fmt(r['p_conv'])} | {r['conv_ok'] if r['conv'] else '-'} |")
+          f"{_fmt(r['p_hdr'])} | {_fmt(r['p_conv'])} | {r['conv_ok'] if r['conv'] else '-'}"
+          f"{'' if r['ok'] else ' (' + (r['note'] or 'failed') + ')'} |")
     w("\n## Converter at the band ends (VDDL-level square input at the ring's frequency there, "
       "5 fF load)\n")
     w("Power = VDD and VDDL supplies, averaged over two periods (mostly crowbar current in the "
@@ -310,7 +320,7 @@ def main() -> None:
     w("|---|---|---|---|---|---|---|---|")
     for r in conv:
         w(f"| {r['corner']} | {r['temp']:g} | {_fmt(r['f'])} | {r['vddl']:.3f} | {_fmt(r['y_high'])} | "
-          f"{_fmt(r['y_low'])} | {_fmt(r['p_nw'])} | {r['ok']} |")
+          f"{_fmt(r['y_low'])} | {_fmt(r['p_nw'])} | {r['ok']}{' (' + r['note'] + ')' if r.get('note') else ''} |")
     text = "\n".join(L) + "\n"
     # design.json and the report carry the mode; a full run replaces a quick one
     full_exists = DESIGN.exists() and json.loads(DESIGN.read_text()).get("mode") == "full"

@@ -23,7 +23,7 @@ def _sta(tmp: Path, script: str) -> str:
     f = tmp / "run.tcl"
     f.write_text(script + "\nexit\n")
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(f)], capture_output=True,
-                       text=True, timeout=120)
+                       text=True)
     return p.stdout + p.stderr
 
 

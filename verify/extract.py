@@ -120,7 +120,7 @@ def extract(gds: Path, top: str, work: Path | None = None) -> Subckt:
     with log.open("w") as fh:
         proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
                               cwd=work, stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                              env=env, timeout=300)
+                              env=env)
     if proc.returncode != 0 or not out.exists():
         raise RuntimeError(f"Magic extraction of {top} failed (exit {proc.returncode}); see {log}")
     stamp.write_text(key)

@@ -117,7 +117,7 @@ def counter_point(corner: str, temp: float, freq: float, bursts: tuple[int, ...]
     deck, samples = decks.counter_deck(corner, temp, freq, bursts, sub=sub)
     tag = "x" if sub is not None else ""
     name = f"dfrn_cnt{tag}_{corner}_{temp:g}_{freq / 1e6:.3f}M_{'-'.join(map(str, bursts))}"
-    spice.run_deck(deck, name, timeout=1800)
+    spice.run_deck(deck, name)
     names = [f"q{i}" for i in range(8)]
     w = spice.read_wrdata(spice.run_dir(name) / "wave.txt", names)
     vdd = decks.SUPPLY[corner]

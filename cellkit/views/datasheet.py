@@ -37,7 +37,7 @@ def snapshot(name: str, cell_type: str, p: object) -> Path | None:
     png.parent.mkdir(parents=True, exist_ok=True)
     build.write_one(cell_type, p, gds, name)
     r = subprocess.run(["klayout", "-zz", "-r", str(REPO / "tools" / "snapshot.py"),
-                        "-rd", f"gds={gds}", "-rd", f"png={png}"], capture_output=True, timeout=120)
+                        "-rd", f"gds={gds}", "-rd", f"png={png}"], capture_output=True)
     return png if r.returncode == 0 and png.exists() else None
 
 
