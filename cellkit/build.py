@@ -13,26 +13,16 @@ from typing import Any
 
 import klayout.db as kdb
 
-from . import tech, template
+from . import kit, klayout_lib, tech, template
 from .cells import REGISTRY
-from .primitives import ParameterError
 
 
 def params_for(cell_type: str, overrides: dict[str, Any]) -> Any:
-    if cell_type not in REGISTRY:
-        raise ParameterError(f"cell type {cell_type!r} is not one of {sorted(REGISTRY)}")
-    cls = REGISTRY[cell_type].PARAMS
-    fields = {f.name: f for f in dataclasses.fields(cls)}
-    values: dict[str, Any] = {}
-    for key, raw in overrides.items():
-        if key not in fields:
-            raise ParameterError(f"{cell_type} has no parameter {key!r}; it takes {sorted(fields)}")
-        kind = type(getattr(cls(), key))
-        try:
-            values[key] = kind(raw) if not isinstance(raw, kind) else raw
-        except ValueError:
-            raise ParameterError(f"{key}={raw!r} is not a {kind.__name__}") from None
-    return cls(**values)
+    """The validated PARAMS for ``overrides`` (text from the command line, or typed values):
+    the same checks as the PCell library (``klayout_lib.validate``), so both refuse alike."""
+    texts = {k: v for k, v in overrides.items() if isinstance(v, str)}
+    values = {**overrides, **klayout_lib.from_text(cell_type, texts)}
+    return klayout_lib.validate(cell_type, values)
 
 
 def cell_name(cell_type: str, p: Any) -> str:
@@ -78,8 +68,22 @@ def write_library(out: Path) -> list[str]:
     return names
 
 
+def _key_values(args: list[str]) -> dict[str, str]:
+    """``--param KEY=VALUE`` items; ValueError naming the malformed one."""
+    out: dict[str, str] = {}
+    for kv in args:
+        key, eq, value = kv.partition("=")
+        if not eq or not key:
+            raise ValueError(f"--param {kv!r} is not KEY=VALUE (e.g. --param nf=2)")
+        if key in out:
+            raise ValueError(f"--param {key} is given twice")
+        out[key] = value
+    return out
+
+
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = argparse.ArgumentParser(prog=f"python -m {__spec__.name}", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--cell", choices=sorted(REGISTRY))
     ap.add_argument("--library", action="store_true", help="every library variant into one GDS")
     ap.add_argument("--param", action="append", default=[], metavar="KEY=VALUE")
@@ -92,13 +96,12 @@ def main(argv: list[str] | None = None) -> int:
         return 0
     if not args.cell:
         ap.error("--cell or --library is required")
-    try:
-        overrides = dict(kv.split("=", 1) for kv in args.param)
-        p = params_for(args.cell, overrides)
+    try:  # one line and status 2, as argparse's own usage errors; nothing written
+        p = params_for(args.cell, _key_values(args.param))
         name = write_one(args.cell, p, args.out, args.name)
-    except (ParameterError, ValueError) as e:
-        print(f"error: {e}", file=sys.stderr)
-        return 2
+    except ValueError as e:  # ParameterError is one
+        print(f"{ap.prog}: error: {e}", file=sys.stderr)
+        return kit.EXIT_STATUS
     print(f"{name} -> {args.out}")
     return 0
 

@@ -127,14 +127,32 @@ compares the rule values the generator reads from the kit with PDKMaster's techn
 ```python
 # klayout -zz -r examples/pcell_example.py
 import os, sys; sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-import klayout.db as db; from cellkit import klayout_lib; klayout_lib.register()
+import klayout.db as db; from cellkit import klayout_lib  # create() registers the library
 ly = db.Layout(); top = ly.create_cell("TOP")
-inv = ly.create_cell("inv", "leakheader_cellkit", {"nf": 3, "wn": 0.6, "domain": "VDD", "ring_w": 0.34, "wp": 0.9})
+inv = klayout_lib.create(ly, "inv", nf=3, wn=0.6, domain="VDD", ring_w=0.34, wp=0.9)
 top.insert(db.CellInstArray(inv.cell_index(), db.Trans())); os.makedirs("build", exist_ok=True); ly.write("build/pcell_example.gds")
 ```
 
-Command line for any cell type and parameter set (a bad set prints the parameter and its
-allowed range, exits 2 and writes no file):
+`klayout_lib.create(layout, cell_type, **params)` refuses a bad set with `ParameterError`
+and leaves no cell: an unknown name, a float for an integer (`nf=2.5`, also `2.0`), a value
+off its grid or out of its range, a domain or flavour the cell does not take. The message
+names the parameter and its allowed range, e.g. `inv: nf=2.5 is not an integer; nf: finger
+count of each of NMOS and PMOS, 1..8`. Each PCell parameter's description gives its unit and
+range (per flavour and domain where they change it, as the cell's docstring describes;
+the docstring's entry is the tool tip), and domain and flavour are choice lists of the
+template values the cell takes; the PCell dialog shows the same message (the check runs in
+`coerce_parameters`). Ranges come from each cell module's `ranges()` and `draw`.
+
+KLayout's own `ly.create_cell("inv", "leakheader_cellkit", {...})` (and
+`Library.layout().create_cell`) cannot raise: KLayout drops names the PCell does not declare
+(a default cell for `width=0.5`) and catches what the PCell raises, printing it on stderr and
+leaving a cell that holds only the message, on `ly.error_layer()` (`klayout_lib.error_of(cell)`
+reads it); through `ly.create_cell` that cell has no name, so the layout writes a GDS that
+cannot be read back. Use `create`.
+
+Command line for any cell type and parameter set (the same checks; a bad set or a malformed
+`--param` prints one line naming the parameter and its allowed range, exits 2 and writes no
+file):
 
 ```sh
 .venv/bin/python -m cellkit.build --cell inv --param nf=2 --param flavour=hv --param l=0.5 -o build/x.gds
