@@ -16,12 +16,17 @@ make setup   # venv (pytest, matplotlib, PDKMaster, c4m-pdk-ihpsg13g2), builds e
 make test    # the whole test suite: kit DRC/LVS of every cell, sweep, abutment, views, faults
 ```
 
-`.ci/run` runs exactly these two and prints the time of each stage (pytest lists the 15
-slowest). Measured on a clean clone: 1275 s on 8 cores (this tree, 246 tests); the official
-2-core runner took 1355 s for the previous landing, which lacked the counter replays
-(about 2 min more on 2 cores). `make check` runs the
-library DRC/LVS sweep alone (`build/verify/summary.json`). The kit needs `PDK=ihp-sg13g2`
-(this machine presets `sky130A`); the Makefile and the test fixtures set it.
+`.ci/run` first installs what it uses: the Debian packages of `.ci/apt-packages.txt`
+(`apt-get update`, `apt-get install -y`), then the Python packages (the venv of `make setup`);
+it checks the tools that do not come from Debian (OpenROAD, OpenSTA, KLayout and the EDA
+Python with its klayout module, Magic, ngspice with the kit's OSDI models, Yosys, the kit
+under `PDK_ROOT`) and names any that is missing (exit 2). Then it runs exactly these two
+commands, prints the time of each stage (pytest lists the 15 slowest) and ends with the list
+of unmet figures (below). Measured on a clean clone (`git clone`, `../shared` beside it,
+`HOME=$(mktemp -d)`, 8 cores shared with three other jobs): green, 294 passed and the 13
+listed expected failures, setup 25 s, tests 1338 s, total 1363 s. The official 2-core runner
+took 1355 s for the previous landing. `make check` runs the library DRC/LVS sweep alone
+(`build/verify/summary.json`).
 
 The kit is `$PDK_ROOT/$LHC_KIT` (defaults `/opt/pdk` and `ihp-sg13g2`), named in one place,
 `cellkit/kit.py`; `make <target> KIT=<name>` sets both `LHC_KIT` and the kit scripts' `PDK`, and
