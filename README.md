@@ -173,6 +173,17 @@ file):
   log (it exits 0 on a mismatch).
 - Sweep: per cell type, its library variants, both ends of every declared range and 20
   random parameter sets (seed 20261216, or `LHC_SEED`; the seed is printed).
+- Rings (`verify/rings.py`, our own check): every ring the template draws is whole. Where a
+  ring must be comes from the template, not the Activ under test: each row frame (a
+  prBoundary box one row high holding no smaller one) must have the ptap and ntap ring bands
+  of `Frame(ring_w, ...)` at the cell's own `ring_w` covered by tap Activ of their kind (so
+  fills, taps and the solid one-site cells too); every gate must lie in a hole of its ring and
+  every NWell island (the header's stage wells) in a hole of a ptap ring. Run on every library
+  variant, every swept cell by name and every instance of the abutment arrays against the
+  array's merged tap Activ (shared segments count when the neighbours cover them); a one-grid
+  gap across any side of any ring of any variant, or of one fill in the array, fails
+  (`tests/test_rings.py`). About 2 ms a cell (a 4-stage, 256-finger header 60 ms); the
+  abutment arrays (2874 instances) in 1 s.
 
 ## Cells
 
