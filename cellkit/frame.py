@@ -165,6 +165,13 @@ class Frame:
                 self.strap(cv, x, self.ntap_inner[0] - w + R("Cnt.c"), y)
         cv.box("prBoundary", 0, 0, width, h)
 
+    def inner_pad_ys(self) -> tuple[tuple[float, float], tuple[float, float]]:
+        """The y spans of the Metal1 pads on the inner ring segments' contacts (ptap, ntap):
+        a cell's own Metal1 near those segments keeps M1.b from them."""
+        half = R("Cnt.a") / 2
+        ys = (self.ptap_inner[1] + self.w / 2, self.ntap_inner[0] - self.w / 2)
+        return tuple((round(y - half, 6), round(y + half, 6)) for y in ys)  # type: ignore[return-value]
+
     def _inner_contacts(self, cv: Canvas, width: float, crossings: list[tuple[float, float]]) -> None:
         cut = R("Cnt.a")
         # a lone contact's Metal1 pad: contact-high (so horizontal lines between the inner
@@ -172,7 +179,7 @@ class Frame:
         pad = math.ceil(R("M1.d") / cut / (2 * R("grid")) - 1e-6) * 2 * R("grid")
         edge = (R("V1.a") + 2 * R("V1.c")) / 2  # VDDL stubs / neighbours' lines at the edges
         blocked = sorted(list(crossings) + [(-edge, edge), (width - edge, width + edge)])
-        ys = (self.ptap_inner[1] + self.w / 2, self.ntap_inner[0] - self.w / 2)
+        ys = [(y0 + y1) / 2 for y0, y1 in self.inner_pad_ys()]
         space = R("M1.b")
         free_from = blocked[0][1]
         gaps = []
@@ -180,15 +187,19 @@ class Frame:
             if a - free_from > 0:
                 gaps.append((free_from, a))
             free_from = max(free_from, b)
+        # in whole grid steps: the pads of a gap are one on-grid start plus a pitch of whole
+        # steps, so neighbours keep M1.b exactly (pads rounded one by one could lose a step)
+        grid = R("grid")
+        pitch = round((pad + space) / grid)
         for a, b in gaps:
-            lo, hi = a + space + pad / 2, b - space - pad / 2  # allowed pad centres
-            if hi < lo - 1e-9:
+            lo = math.ceil((a + space + pad / 2) / grid - 1e-6)  # allowed pad centres
+            hi = math.floor((b - space - pad / 2) / grid + 1e-6)
+            if hi < lo:
                 continue
-            n = math.floor((hi - lo) / (pad + space) + 1e-6) + 1
-            centre = (lo + hi) / 2
+            n = (hi - lo) // pitch + 1
+            first = lo + ((hi - lo) - (n - 1) * pitch) // 2
             for i in range(n):
-                x = centre + (i - (n - 1) / 2) * (pad + space)
-                x = round(round(x / R("grid")) * R("grid"), 6)
+                x = round((first + i * pitch) * grid, 6)
                 for y in ys:
                     cv.box("Cont", x - cut / 2, y - cut / 2, x + cut / 2, y + cut / 2)
                     cv.box("Metal1", x - pad / 2, y - cut / 2, x + pad / 2, y + cut / 2)

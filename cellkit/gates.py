@@ -25,19 +25,21 @@ from __future__ import annotations
 
 import json
 import math
-import random
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
-from typing import Callable, Sequence
+from typing import TYPE_CHECKING, Sequence
 
 import klayout.db as kdb
 
 from . import tech, template
 from .frame import Frame, new_cell
 from .primitives import (Canvas, ParameterError, check_grid, check_range, contact_strip,
-                         grid_uniform, poly_contact, poly_pad_size, sd_end_width,
-                         sd_strip_width, via1, via1_m1_width)
+                         poly_contact, poly_pad_size, sd_end_width, sd_strip_width, via1,
+                         via1_m1_width)
+
+if TYPE_CHECKING:
+    from .cells._sweep import Picker
 
 R = tech.rule
 L_MAX = 2.0
@@ -119,29 +121,19 @@ def fingers_for(total: float, width_max: float) -> tuple[int, float]:
     return nf, w
 
 
-def random_params(rng: random.Random, cls: type, lim: Limits) -> GateParams:
-    """A random valid parameter set of dataclass ``cls``."""
-    flavour = rng.choice(template.FLAVOURS)
-    domain = rng.choice(lim.domains)
-    ring_w = grid_uniform(rng, template.RING_WIDTH_MIN, template.RING_WIDTH_MAX[flavour], 2)
+def pick_params(pk: "Picker", cls: type, lim: Limits) -> GateParams:
+    """One parameter set of dataclass ``cls`` over the declared space (cells/_sweep.py)."""
+    flavour = pk.choice("flavour", template.FLAVOURS)
+    domain = pk.choice("domain", lim.domains)
+    ring_w = pk.num("ring_w", *ranges(cls(flavour=flavour, domain=domain), lim)["ring_w"], 2)
     r = ranges(cls(ring_w=ring_w, domain=domain, flavour=flavour), lim)
-    return cls(nf=rng.randint(1, lim.nf_max), wn=grid_uniform(rng, *r["wn"]),
-               wp=grid_uniform(rng, *r["wp"]), l=grid_uniform(rng, r["l"][0], 1.0),
-               ring_w=ring_w, domain=domain, flavour=flavour)
+    return cls(nf=pk.int("nf", *r["nf"]), wn=pk.num("wn", *r["wn"]), wp=pk.num("wp", *r["wp"]),
+               l=pk.num("l", *r["l"]), ring_w=ring_w, domain=domain, flavour=flavour)
 
 
-def extreme_params(cls: type, lim: Limits) -> list[GateParams]:
-    """Both ends of every range, per flavour, domain and ring width."""
-    out = []
-    for flavour in template.FLAVOURS:
-        for domain in lim.domains:
-            for ring_w in (template.RING_WIDTH_MIN, template.RING_WIDTH_MAX[flavour]):
-                base = cls(ring_w=ring_w, domain=domain, flavour=flavour)
-                r = ranges(base, lim)
-                lo = replace(base, nf=1, wn=r["wn"][0], wp=r["wp"][0], l=r["l"][0])
-                hi = replace(base, nf=lim.nf_max, wn=r["wn"][1], wp=r["wp"][1], l=r["l"][0])
-                out += [lo, hi, replace(hi, nf=1, l=L_MAX)]
-    return out
+def choices(lim: Limits) -> dict[str, tuple[str, ...]]:
+    """The enumerated parameters whose every combination gets its corners and end sets."""
+    return {"flavour": template.FLAVOURS, "domain": lim.domains}
 
 
 # --------------------------------------------------------------------------- plan
@@ -418,15 +410,3 @@ def cell_width(p: GateParams, lim: Limits, plan: Plan) -> float:
     frame = check(p, lim)
     return frame.width_for(_needed_x(frame, geometry(plan, frame.activ_x0, p.l,
                                                      left_pad_min(frame))))
-
-
-def sweep_valid(rng: random.Random, make: Callable[[random.Random], GateParams],
-                size: Callable[[GateParams], float]) -> GateParams:
-    """Draw random sets until one fits its domain's width limit."""
-    while True:
-        p = make(rng)
-        try:
-            size(p)
-            return p
-        except ParameterError:
-            continue

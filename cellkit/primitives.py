@@ -12,7 +12,6 @@ All coordinates are in um; ``Canvas`` converts to database units.
 from __future__ import annotations
 
 import math
-import random
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
@@ -72,13 +71,6 @@ class Canvas:
         self.box(metal, x0, y0, x1, y1)
         self.box(f"{metal}.pin", x0, y0, x1, y1)
         self.label(f"{metal}.text", net, (x0 + x1) / 2, (y0 + y1) / 2)
-
-
-def grid_uniform(rng: random.Random, low: float, high: float, multiple: int = 1) -> float:
-    """A random multiple of ``multiple`` manufacturing grids inside [low, high]."""
-    grid = R("grid") * multiple
-    lo, hi = math.ceil(low / grid - 1e-6), math.floor(high / grid + 1e-6)
-    return round(rng.randint(lo, hi) * grid, 6)
 
 
 # ---------------------------------------------------------------- contacts and vias

@@ -1,6 +1,8 @@
-"""Every cell, at its library variants, the seeded random sweep and the range extremes:
-zero kit DRC violations (both decks, --no_density), LVS match against the hand-written CDL,
-clean abutment arrays; bad parameter sets are refused with a clear error."""
+"""Every cell of the sweep (library variants, corners, end sets, the seeded random sets over
+the whole declared space, the committed long-channel sets; verify/library.py): zero kit DRC
+violations (both decks, --no_density), LVS match against the hand-written CDL on the share
+the suite checks (``library.ci_lvs_share``; ``make check`` checks them all), clean abutment
+arrays; bad parameter sets are refused with a clear error."""
 from __future__ import annotations
 
 import subprocess
@@ -22,11 +24,35 @@ REPO = Path(__file__).resolve().parent.parent
 
 
 def test_sweep_covers_every_type(library_run: dict) -> None:
-    per_type = Counter((c.cell_type, c.origin) for c in library_run["cases"])
-    for cell_type in REGISTRY:
-        assert per_type[(cell_type, "random")] >= library.DEFAULT_RANDOM
-        assert per_type[(cell_type, "extreme")] >= 2
-        assert per_type[(cell_type, "variant")] >= 1
+    """Per cell type: its variants, 149 random sets (a defect covering 2 % of the space is
+    found with >= 95 %), the all-low and all-high corners and every parameter at each end per
+    flavour/domain combination, and every range reached at both ends."""
+    from cellkit.cells import _sweep
+    assert library.DEFAULT_RANDOM == 149
+    assert 1 - (1 - library.DEFECT_SHARE) ** library.DEFAULT_RANDOM >= library.FIND_PROBABILITY
+    assert 1 - (1 - library.DEFECT_SHARE) ** (library.DEFAULT_RANDOM - 1) < library.FIND_PROBABILITY
+    cases = library_run["cases"]
+    per_type = Counter((c.cell_type, c.origin) for c in cases)
+    for cell_type, mod in REGISTRY.items():
+        combos = len(_sweep.combos(mod.CHOICES))
+        assert per_type[(cell_type, "random")] == library.DEFAULT_RANDOM, cell_type
+        assert per_type[(cell_type, "variant")] == len(mod.VARIANTS), cell_type
+        assert per_type[(cell_type, "corner")] >= 2 * combos, cell_type
+        # one set per numeric parameter and end per combination (fewer only where a set
+        # equals a variant or a corner)
+        n_ends = 2 * combos * len(_sweep.numeric_names(mod.pick))
+        assert per_type[(cell_type, "end")] >= n_ends - per_type[(cell_type, "variant")] \
+            - per_type[(cell_type, "corner")], cell_type
+    committed = {(t, p) for _, t, p in library.committed_sets()}
+    assert committed <= {(c.cell_type, c.params) for c in cases if c.origin == "case"}
+    assert library.coverage_gaps(cases) == []
+    # the LVS share: every cell type x flavour x domain, the variants, corners, committed sets
+    share = library_run["lvs"]
+    keys = {(c.cell_type, getattr(c.params, "flavour", None), getattr(c.params, "domain", None))
+            for c in cases}
+    assert keys == {(c.cell_type, getattr(c.params, "flavour", None),
+                     getattr(c.params, "domain", None)) for c in cases if c.name in share}
+    assert all(c.name in share for c in cases if c.origin in ("variant", "corner", "case"))
 
 
 def test_drc_clean_every_cell(library_run: dict) -> None:
@@ -86,7 +112,7 @@ def test_klayout_pcell_example_is_drc_clean(build_dir: Path) -> None:
 
 def test_long_channel_sets_drc_clean(build_dir: Path) -> None:
     """The long-channel sets a user drew from the declared ranges (tests/cases/long_channel.py,
-    issue 23) are clean in the kit DRC. Listed in unmet.toml until the generators are fixed."""
+    issue 23) are clean in the kit DRC on their own (they are also in the sweep)."""
     import klayout.db as kdb
     from cases import long_channel
     from cellkit import tech

@@ -1,16 +1,40 @@
-"""Build every cell (library variants, the seeded random sweep and the range extremes) and
-check them with the kit's decks: one DRC run for all cells spaced apart, one DRC run for the
-abutment arrays, and one LVS run per cell (in parallel processes).
+"""Build every cell of the sweep and check it with the kit's decks: one DRC run for all cells
+spaced apart, one DRC run for the abutment arrays, and one LVS run per cell (in parallel
+processes).
 
-    python -m verify.library [--seed N] [--random N] [--out build/verify]
+    python -m verify.library [--seed N] [--random N] [--out build/verify] [--jobs N]
+
+The sweep, per cell type (cellkit/cells/_sweep.py draws it from each module's ``pick``):
+
+* its library variants;
+* the corners: per flavour and domain the cell has, every parameter at its low end, and
+  every one at its high end (where that is refused, e.g. too wide for a VDDL cell, the sets
+  that back off one parameter at a time until the generator takes them);
+* the end sets: per flavour and domain, each parameter at each end of its range with the
+  others random;
+* ``DEFAULT_RANDOM`` random sets, every parameter uniform over its whole declared range,
+  jointly (a set the generator refuses is drawn again);
+* the parameter sets committed in tests/cases/long_channel.py (issue 23).
+
+How many random sets: a defect that covers a share p = 2 % of a cell type's declared space
+(as the random draw weighs it) escapes one random set with probability 1 - p, and all N with
+(1 - p)^N. Found with at least 95 %: 1 - 0.98^N >= 0.95, N >= ln 0.05 / ln 0.98 = 148.3, so
+N = 149 per cell type (1 - 0.98^149 = 0.9507; 148 would give 0.9497). The seed is fixed
+(DEFAULT_SEED, or LHC_SEED) and printed, so a failure found once is found again.
+
+``make check`` (this module) runs LVS over every cell of the sweep; the test suite's fixture
+runs the same DRC over every cell and LVS over ``ci_lvs_share``.
 """
 from __future__ import annotations
 
 import argparse
+import importlib.util
 import json
+import math
 import os
 import random
 import time
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
@@ -24,8 +48,13 @@ from .drc import place_library, run_drc, violation_items
 from .lvs import run_lvs
 from .schematic import render
 
+REPO = Path(__file__).resolve().parent.parent
 DEFAULT_SEED = 20261216
-DEFAULT_RANDOM = 20
+DEFECT_SHARE = 0.02  # a defect covering this share of a cell type's space ...
+FIND_PROBABILITY = 0.95  # ... is found with at least this probability in one run
+DEFAULT_RANDOM = math.ceil(math.log(1 - FIND_PROBABILITY) / math.log(1 - DEFECT_SHARE))  # 149
+COMMITTED = REPO / "tests" / "cases" / "long_channel.py"
+ORIGINS = ("variant", "corner", "end", "random", "case")
 
 
 @dataclass
@@ -33,20 +62,84 @@ class Case:
     name: str
     cell_type: str
     params: Any
-    origin: str  # "variant" | "random" | "extreme"
+    origin: str  # one of ORIGINS
+
+
+def committed_sets() -> list[tuple[str, str, Any]]:
+    """(name, cell type, params) of the sets committed in tests/cases/long_channel.py."""
+    spec = importlib.util.spec_from_file_location("lhc_long_channel_cases", COMMITTED)
+    assert spec and spec.loader
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod.cases()
 
 
 def cases(seed: int, n_random: int, types: list[str] | None = None) -> list[Case]:
+    """The whole sweep, in a fixed order for a given seed; a set drawn twice is kept once."""
     keep = set(types or REGISTRY)
     out = [Case(name, t, p, "variant") for name, t, p in variants() if t in keep]
     rng = random.Random(seed)
     for cell_type, mod in REGISTRY.items():
         if cell_type not in keep:
             continue
-        for i, p in enumerate(mod.extremes()):
-            out.append(Case(f"x_{cell_type}_{i}", cell_type, p, "extreme"))
-        for i in range(n_random):
-            out.append(Case(f"r_{cell_type}_{i}", cell_type, mod.sweep(rng), "random"))
+        seen = {c.params for c in out if c.cell_type == cell_type}
+        drawn = [("corner", p) for p in mod.extremes()] + [("end", p) for p in mod.ends(rng)] + \
+                [("random", mod.sweep(rng)) for _ in range(n_random)]
+        counts: dict[str, int] = {}
+        for origin, p in drawn:
+            if origin != "random" and p in seen:
+                continue
+            seen.add(p)
+            k = counts[origin] = counts.get(origin, 0) + 1
+            out.append(Case(f"{origin[0]}_{cell_type}_{k - 1}", cell_type, p, origin))
+    out += [Case(name, t, p, "case") for name, t, p in committed_sets() if t in keep]
+    return out
+
+
+def ci_lvs_share(all_cases: list[Case]) -> list[Case]:
+    """The cells the test suite runs LVS on (``make check`` runs it on all of them): the
+    variants, the corners, the committed sets, and the first random set of every cell type x
+    flavour x domain; not the end sets nor the other random sets."""
+    out, taken = [], set()
+    for c in all_cases:
+        if c.origin == "end":
+            continue
+        if c.origin == "random":
+            key = (c.cell_type, getattr(c.params, "flavour", None), getattr(c.params, "domain", None))
+            if key in taken:
+                continue
+            taken.add(key)
+        out.append(c)
+    return out
+
+
+def coverage_gaps(all_cases: list[Case]) -> list[str]:
+    """What the sweep misses: per cell type, a numeric parameter never at its low or high end
+    (the end of its declared range at that set's own flavour, domain and ring), or a value of
+    an enumerated parameter (``CHOICES``) never taken. Empty when the sweep reaches them all."""
+    grid = tech.rule("grid")
+    out = []
+    for cell_type, mod in REGISTRY.items():
+        mine = [c.params for c in all_cases if c.cell_type == cell_type]
+        reached: dict[str, set[str]] = {}
+        for p in mine:
+            for name, (lo, hi) in mod.ranges(p).items():
+                v = getattr(p, name)
+                # an end off the parameter's grid is reached by the first value inside it
+                for end, at in (("low", lo), ("high", hi)):
+                    if abs(v - at) < grid - 1e-9:
+                        reached.setdefault(name, set()).add(end)
+        for name in mod.ranges(mine[0]) if mine else ():
+            for end in ("low", "high"):
+                if end not in reached.get(name, set()):
+                    out.append(f"{cell_type}: {name} never at its {end} end")
+        mixed = getattr(mod, "MIXED", None)  # a choice that draws values, not one value
+        for name, values in mod.CHOICES.items():
+            taken = {getattr(p, name) for p in mine}
+            out += [f"{cell_type}: {name}={v!r} never taken" for v in values
+                    if v != mixed and v not in taken]
+            if mixed in values and not taken - set(values):
+                out.append(f"{cell_type}: {name} never {mixed}")
     return out
 
 
@@ -118,6 +211,26 @@ def build_all(out: Path, seed: int, n_random: int,
     return gds, all_cases, sorted(groups)
 
 
+# a kit DRC run keeps one process on its extra-rules deck (sg13g2_maximal.drc) from start to
+# end; the rule tables need at least one more, or they queue behind it
+DRC_PROCESSES_MIN = 2
+
+
+def run_both_drc(gds: Path, out: Path, cores: int) -> tuple[Counter[str], Counter[str]]:
+    """The kit DRC over every cell (LHC_ALL) and over the abutment arrays (LHC_ABUT): side by
+    side, half the cores each, where each half still gives a run ``DRC_PROCESSES_MIN``
+    processes; else one after the other with every core. Over the whole sweep the extra-rules
+    deck of the LHC_ALL run alone takes most of its time (the header blocks), so one process
+    for that run would leave all of its rule tables waiting behind the deck."""
+    if cores // 2 >= DRC_PROCESSES_MIN:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            runs = [pool.submit(run_drc, gds, top, out / sub, cores // 2)
+                    for top, sub in (("LHC_ALL", "drc_all"), ("LHC_ABUT", "drc_abut"))]
+            return runs[0].result(), runs[1].result()
+    return (run_drc(gds, "LHC_ALL", out / "drc_all", cores),
+            run_drc(gds, "LHC_ABUT", out / "drc_abut", cores))
+
+
 def has_devices(netlist: str) -> bool:
     return any(line.strip()[:1].upper() in ("M", "X", "R", "C", "D", "Q")
                for line in netlist.splitlines() if not line.startswith("."))
@@ -155,19 +268,17 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--types", help="comma-separated cell types (default: all)")
     args = ap.parse_args(argv)
     types = args.types.split(",") if args.types else None
-    print(f"sweep seed {args.seed}, {args.random} random sets per cell type", flush=True)
+    print(f"sweep seed {args.seed} (LHC_SEED), {args.random} random sets per cell type", flush=True)
     t0 = time.time()
     gds, all_cases, groups = build_all(args.out, args.seed, args.random, types)
     t1 = time.time()
-    # the two DRC runs side by side (half the jobs each), then LVS on every job
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        drc_all = pool.submit(run_drc, gds, "LHC_ALL", args.out / "drc_all", max(1, args.jobs // 2))
-        drc_abut = pool.submit(run_drc, gds, "LHC_ABUT", args.out / "drc_abut", max(1, args.jobs // 2))
-        drc_all_v, drc_abut_v = drc_all.result(), drc_abut.result()
-    lvs = check_lvs(gds, all_cases, args.out, args.jobs)
+    drc_all_v, drc_abut_v = run_both_drc(gds, args.out, args.jobs)
     t2 = time.time()
+    lvs = check_lvs(gds, all_cases, args.out, args.jobs)
+    t3 = time.time()
     summary = {
         "seed": args.seed,
+        "random_per_type": args.random,
         "cells": [{"name": c.name, "type": c.cell_type, "origin": c.origin,
                    "params": asdict(c.params), "lvs_match": lvs[c.name]} for c in all_cases],
         "drc_all": dict(drc_all_v),
@@ -175,13 +286,14 @@ def main(argv: list[str] | None = None) -> int:
         "abutment_groups": [list(g) for g in groups],
         "drc_items": [list(i) for i in violation_items(args.out / "drc_all")[:50]],
         "abut_items": [list(i) for i in violation_items(args.out / "drc_abut")[:50]],
-        "seconds": {"build": round(t1 - t0, 1), "drc_lvs": round(t2 - t1, 1)},
+        "seconds": {"build": round(t1 - t0, 1), "drc": round(t2 - t1, 1),
+                    "lvs": round(t3 - t2, 1)},
     }
     (args.out / "summary.json").write_text(json.dumps(summary, indent=1))
     bad = [c.name for c in all_cases if not lvs[c.name]]
     print(f"{len(all_cases)} cells; DRC {sum(drc_all_v.values())} violations {dict(drc_all_v)}; "
           f"abutment {sum(drc_abut_v.values())} {dict(drc_abut_v)}; LVS mismatches {bad}; "
-          f"build {t1 - t0:.1f} s, checks {t2 - t1:.1f} s")
+          f"build {t1 - t0:.1f} s, DRC {t2 - t1:.1f} s, LVS {t3 - t2:.1f} s")
     return 0 if not bad and not drc_all_v and not drc_abut_v else 1
 
 

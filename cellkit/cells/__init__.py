@@ -8,9 +8,16 @@ Every module here defines:
     PINS       {pin: "input" | "output"} (signal pins; supplies come from the domain)
     FUNCTION   {output pin: Liberty function} (empty for cells without logic)
     draw(layout, name, p) -> klayout.db.Cell    (raises ParameterError on a bad set)
-    sweep(rng) -> PARAMS                        a random valid set
-    extremes() -> list[PARAMS]                  both ends of every declared range
+    ranges(p) -> {name: (low, high)}            declared range of every numeric parameter
+    CHOICES    {name: values} of the enumerated parameters the sweep combines (flavour,
+               domain ...; empty where the cell has one of each)
+    pick(pk) -> PARAMS                          the declared space, drawn through a
+                                                ``_sweep.Picker`` (random values or pinned ends)
+    sweep(rng) -> PARAMS                        a random valid set over the whole space
+    extremes() -> list[PARAMS]                  the all-low and all-high corners per CHOICES
+    ends(rng) -> list[PARAMS]                   each parameter at each end, the rest random
 and may define ``cdl_fields(p) -> dict[str, str]`` for extra CDL template fields.
+``sweep``, ``extremes`` and ``ends`` come from ``_sweep`` (one description, ``pick``).
 Adding a module adds the cell to the library, the sweep and every view: no other edits.
 """
 from __future__ import annotations

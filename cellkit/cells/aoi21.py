@@ -30,6 +30,7 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from .. import gates
+from . import _sweep
 
 CELL_TYPE = "aoi21"
 LIMITS = gates.Limits(nf_max=1, domains=("VDD",))
@@ -58,13 +59,23 @@ def check_size(p: Aoi21Params) -> float:
     return gates.cell_width(p, LIMITS, PLAN)
 
 
+CHOICES = gates.choices(LIMITS)
+
+
+def pick(pk: _sweep.Picker) -> Aoi21Params:
+    return gates.pick_params(pk, Aoi21Params, LIMITS)
+
+
 def sweep(rng: random.Random) -> Aoi21Params:
-    return gates.sweep_valid(rng, lambda r: gates.random_params(r, Aoi21Params, LIMITS),
-                             check_size)
+    return _sweep.random_set(pick, check_size, rng)
 
 
 def extremes() -> list[Aoi21Params]:
-    return gates.extreme_params(Aoi21Params, LIMITS)
+    return _sweep.corners(pick, check_size, CHOICES)
+
+
+def ends(rng: random.Random) -> list[Aoi21Params]:
+    return _sweep.ends(pick, check_size, CHOICES, rng)
 
 
 def draw(layout: kdb.Layout, name: str, p: Aoi21Params) -> kdb.Cell:

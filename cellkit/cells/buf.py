@@ -30,9 +30,9 @@ import klayout.db as kdb
 
 from .. import tech, template
 from ..frame import Frame, new_cell
-from ..primitives import (Canvas, Finger, ParameterError, check_grid, check_range,
-                          grid_uniform, poly_contact, sd_end_width, sd_strip_width,
-                          transistor_row)
+from ..primitives import (Canvas, Finger, ParameterError, check_grid, check_range, poly_contact,
+                          sd_end_width, sd_strip_width, transistor_row)
+from . import _sweep
 
 R = tech.rule
 L_MAX = 2.0
@@ -69,49 +69,32 @@ def ranges(p: BufParams) -> dict[str, tuple[float, float]]:
             "ring_w": (template.RING_WIDTH_MIN, template.RING_WIDTH_MAX[p.flavour])}
 
 
+CHOICES = {"flavour": template.FLAVOURS, "domain": template.DOMAINS}
+
+
+def pick(pk: _sweep.Picker) -> BufParams:
+    """One parameter set over the declared space (random, or at ends the picker pins)."""
+    flavour = pk.choice("flavour", template.FLAVOURS)
+    domain = pk.choice("domain", template.DOMAINS)
+    ring_w = pk.num("ring_w", *ranges(BufParams(flavour=flavour))["ring_w"], 2)
+    r = ranges(BufParams(ring_w=ring_w, domain=domain, flavour=flavour))
+    return BufParams(pk.int("nf", *r["nf"]), pk.int("nf1", *r["nf1"]), pk.num("wn", *r["wn"]),
+                     pk.num("wp", *r["wp"]), pk.num("l", *r["l"]), ring_w, domain, flavour)
+
+
 def sweep(rng: random.Random) -> BufParams:
     """A random valid parameter set (drawn again while too wide for its domain)."""
-    while True:
-        flavour = rng.choice(template.FLAVOURS)
-        domain = rng.choice(template.DOMAINS)
-        ring_w = grid_uniform(rng, template.RING_WIDTH_MIN, template.RING_WIDTH_MAX[flavour], 2)
-        r = ranges(BufParams(ring_w=ring_w, domain=domain, flavour=flavour))
-        p = BufParams(rng.randint(1, NF_MAX), rng.randint(1, NF1_MAX),
-                      grid_uniform(rng, *r["wn"]), grid_uniform(rng, *r["wp"]),
-                      grid_uniform(rng, r["l"][0], 1.0), ring_w, domain, flavour)
-        try:
-            check_size(p)
-            return p
-        except ParameterError:
-            continue
+    return _sweep.random_set(pick, check_size, rng)
 
 
 def extremes() -> list[BufParams]:
-    """Both ends of every range, per flavour and domain (long gates with few fingers, so
-    the VDDL cells stay inside their width limit)."""
-    out = []
-    for flavour in template.FLAVOURS:
-        for domain in template.DOMAINS:
-            for ring_w in (template.RING_WIDTH_MIN, template.RING_WIDTH_MAX[flavour]):
-                r = ranges(BufParams(ring_w=ring_w, domain=domain, flavour=flavour))
-                lo, hi = (r["wn"][0], r["wp"][0]), (r["wn"][1], r["wp"][1])
-                out.append(BufParams(1, 1, *lo, r["l"][0], ring_w, domain, flavour))
-                out.append(_widest(BufParams(NF_MAX, NF1_MAX, *hi, r["l"][0], ring_w, domain,
-                                             flavour)))
-                out.append(BufParams(1, 1, *hi, L_MAX, ring_w, domain, flavour))
-    return out
+    """The all-low and all-high corners per flavour and domain (a VDDL all-high corner that
+    is too wide: the nearest sets that fit, see cells/_sweep.py)."""
+    return _sweep.corners(pick, check_size, CHOICES)
 
 
-def _widest(p: BufParams) -> BufParams:
-    """``p`` with the most output fingers that fit its domain's width limit."""
-    for nf in range(p.nf, 0, -1):
-        q = BufParams(nf, p.nf1, p.wn, p.wp, p.l, p.ring_w, p.domain, p.flavour)
-        try:
-            check_size(q)
-            return q
-        except ParameterError:
-            continue
-    raise ParameterError(f"no output finger count fits nf1={p.nf1} in a {p.domain} cell")
+def ends(rng: random.Random) -> list[BufParams]:
+    return _sweep.ends(pick, check_size, CHOICES, rng)
 
 
 def check(p: BufParams) -> Frame:

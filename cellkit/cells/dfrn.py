@@ -39,8 +39,9 @@ import klayout.db as kdb
 
 from .. import stages, tech, template
 from ..frame import Frame, new_cell
-from ..primitives import ParameterError, check_grid, check_range, grid_uniform
+from ..primitives import ParameterError, check_grid, check_range
 from ..stages import Stage
+from . import _sweep
 
 WN = 0.50
 WP = 0.70
@@ -128,19 +129,27 @@ def check_size(p: DfrnParams) -> float:
     return layout_plan(p)[2]
 
 
+CHOICES: dict[str, tuple[str, ...]] = {}  # VDD and lv only
+
+
+def pick(pk: _sweep.Picker) -> DfrnParams:
+    """One parameter set over the declared space (random, or at ends the picker pins)."""
+    r = ranges(DfrnParams())
+    return DfrnParams(drive=pk.int("drive", *r["drive"]), l=pk.num("l", *r["l"], 2),
+                      ring_w=pk.num("ring_w", *r["ring_w"], 2))
+
+
 def sweep(rng: random.Random) -> DfrnParams:
     """A random valid parameter set."""
-    ring_w = grid_uniform(rng, template.RING_WIDTH_MIN, template.RING_WIDTH_MAX["lv"], 2)
-    return DfrnParams(drive=rng.randint(1, DRIVE_MAX),
-                      l=grid_uniform(rng, template.flavour("lv").l_min, L_MAX, 2), ring_w=ring_w)
+    return _sweep.random_set(pick, check_size, rng)
 
 
 def extremes() -> list[DfrnParams]:
-    out = []
-    for ring_w in (template.RING_WIDTH_MIN, template.RING_WIDTH_MAX["lv"]):
-        out.append(DfrnParams(1, template.flavour("lv").l_min, ring_w))
-        out.append(DfrnParams(DRIVE_MAX, L_MAX, ring_w))
-    return out
+    return _sweep.corners(pick, check_size, CHOICES)
+
+
+def ends(rng: random.Random) -> list[DfrnParams]:
+    return _sweep.ends(pick, check_size, CHOICES, rng)
 
 
 def _um(v: float) -> str:

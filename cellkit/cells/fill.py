@@ -33,8 +33,8 @@ import klayout.db as kdb
 
 from .. import tech, template
 from ..frame import Frame, new_cell
-from ..primitives import (Canvas, ParameterError, check_range, contact_strip, grid_uniform,
-                          via1)
+from ..primitives import Canvas, ParameterError, check_range
+from . import _sweep
 
 R = tech.rule
 SITES_MAX = 8
@@ -76,17 +76,34 @@ def check(p: FillParams) -> Frame:
     return frame
 
 
+def ranges(p: FillParams) -> dict[str, tuple[float, float]]:
+    """Declared range of every numeric parameter for the flavour of ``p``."""
+    return {"sites": (1, SITES_MAX),
+            "ring_w": (template.RING_WIDTH_MIN, template.RING_WIDTH_MAX[p.flavour])}
+
+
+CHOICES = {"flavour": template.FLAVOURS, "domain": template.DOMAINS}
+
+
+def pick(pk: _sweep.Picker) -> FillParams:
+    """One parameter set over the declared space (random, or at ends the picker pins)."""
+    flavour = pk.choice("flavour", template.FLAVOURS)
+    domain = pk.choice("domain", template.DOMAINS)
+    r = ranges(FillParams(flavour=flavour))
+    return FillParams(pk.int("sites", *r["sites"]), pk.num("ring_w", *r["ring_w"], 2), domain,
+                      flavour)
+
+
 def sweep(rng: random.Random) -> FillParams:
-    flavour = rng.choice(template.FLAVOURS)
-    ring_w = grid_uniform(rng, template.RING_WIDTH_MIN, template.RING_WIDTH_MAX[flavour], 2)
-    return FillParams(rng.randint(1, SITES_MAX), ring_w, rng.choice(template.DOMAINS), flavour)
+    return _sweep.random_set(pick, check, rng)
 
 
 def extremes() -> list[FillParams]:
-    return [FillParams(n, ring_w, domain, flavour)
-            for flavour in template.FLAVOURS for domain in template.DOMAINS
-            for ring_w in (template.RING_WIDTH_MIN, template.RING_WIDTH_MAX[flavour])
-            for n in (1, SITES_MAX)]
+    return _sweep.corners(pick, check, CHOICES)
+
+
+def ends(rng: random.Random) -> list[FillParams]:
+    return _sweep.ends(pick, check, CHOICES, rng)
 
 
 def draw(layout: kdb.Layout, name: str, p: FillParams) -> kdb.Cell:

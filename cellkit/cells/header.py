@@ -60,8 +60,9 @@ from .. import template
 from ..blocks import grid_up, krule, line_width, ring_contacts, via
 from ..frame import new_cell
 from ..primitives import (Canvas, ParameterError, check_grid, check_range, contact_positions,
-                          grid_uniform, poly_contact, poly_pad_size, sd_end_width,
+                          poly_contact, poly_pad_size, sd_end_width,
                           sd_strip_width, tap_ring, transistor_row)
+from . import _sweep
 
 R = krule
 STAGES_MAX = 4
@@ -219,30 +220,35 @@ def stage_biases(p: HeaderParams) -> list[str]:
     return [STAGE_BIAS[c] for c in p.bias]
 
 
-def _random_bias(rng: random.Random, stages: int) -> str:
-    choice = rng.choice(BIASES + ("mixed",))
-    return choice if choice != "mixed" else "".join(rng.choice("zd") for _ in range(stages))
+# the sweep: each bias for the whole stack, and one letter per stage drawn at random
+MIXED = "mixed"
+CHOICES = {"bias": BIASES + (MIXED,)}
+
+
+def pick(pk: _sweep.Picker) -> HeaderParams:
+    """One parameter set over the declared space (random, or at ends the picker pins)."""
+    r = ranges(HeaderParams())
+    ring_w = pk.num("ring_w", *r["ring_w"], 2)
+    r = ranges(HeaderParams(ring_w=ring_w))
+    stages = pk.int("stages", *r["stages"])
+    bias = pk.choice("bias", CHOICES["bias"])
+    if bias == MIXED:
+        bias = "".join(pk.rng.choice(sorted(STAGE_BIAS)) for _ in range(stages))
+    return HeaderParams(stages=stages, nf=pk.int("nf", *r["nf"]), w=pk.num("w", *r["w"]),
+                        l=pk.num("l", *r["l"]), bias=bias, ring_w=ring_w)
 
 
 def sweep(rng: random.Random) -> HeaderParams:
-    ring_w = grid_uniform(rng, template.RING_WIDTH_MIN, template.RING_WIDTH_MAX["hv"], 2)
-    r = ranges(HeaderParams(ring_w=ring_w))
-    stages = rng.randint(1, STAGES_MAX)
-    return HeaderParams(stages=stages, nf=rng.randint(1, 12),
-                        w=grid_uniform(rng, *r["w"]), l=grid_uniform(rng, r["l"][0], 1.0),
-                        bias=_random_bias(rng, stages), ring_w=ring_w)
+    return _sweep.random_set(pick, check, rng)
 
 
 def extremes() -> list[HeaderParams]:
-    out = []
-    for ring_w in (template.RING_WIDTH_MIN, template.RING_WIDTH_MAX["hv"]):
-        r = ranges(HeaderParams(ring_w=ring_w))
-        for bias in BIASES:
-            out.append(HeaderParams(1, 1, r["w"][0], r["l"][0], bias, ring_w))
-            out.append(HeaderParams(STAGES_MAX, 2, r["w"][1], L_MAX, bias, ring_w))
-        out.append(HeaderParams(STAGES_MAX, 1, r["w"][0], r["l"][0], "zdzd", ring_w))
-    out.append(HeaderParams(2, NF_MAX, r["w"][1], r["l"][0], "dz", template.RING_WIDTH_MIN))
-    return out
+    """The all-low and all-high corners per bias (uniform, and mixed letters)."""
+    return _sweep.corners(pick, check, CHOICES)
+
+
+def ends(rng: random.Random) -> list[HeaderParams]:
+    return _sweep.ends(pick, check, CHOICES, rng)
 
 
 def node(k: int, stages: int) -> str:

@@ -22,8 +22,9 @@ import klayout.db as kdb
 
 from .. import gates, tech, template
 from ..frame import Frame, new_cell
-from ..primitives import (ParameterError, check_grid, check_range, grid_uniform, poly_contact,
-                          sd_end_width, sd_strip_width, transistor_row)
+from ..primitives import (ParameterError, check_grid, check_range, poly_contact, sd_end_width,
+                          sd_strip_width, transistor_row)
+from . import _sweep
 
 R = tech.rule
 L_MAX = 2.0
@@ -74,38 +75,34 @@ def ranges(p: InvParams) -> dict[str, tuple[float, float]]:
             "ring_w": (template.RING_WIDTH_MIN, template.RING_WIDTH_MAX[p.flavour])}
 
 
-def sweep(rng: random.Random) -> InvParams:
-    """A random valid parameter set (for the DRC/LVS sweep)."""
-    while True:
-        p = _random_set(rng)
-        try:
-            check_size(p)
-            return p
-        except ParameterError:
-            continue  # too wide for its domain: draw again
+# the sweep: every combination of these gets its corners and end sets (cells/_sweep.py)
+CHOICES = {"flavour": template.FLAVOURS, "domain": template.DOMAINS}
 
 
-def _random_set(rng: random.Random) -> InvParams:
-    flavour = rng.choice(template.FLAVOURS)
-    domain = rng.choice(template.DOMAINS)
-    ring_w = grid_uniform(rng, template.RING_WIDTH_MIN, template.RING_WIDTH_MAX[flavour], 2)
+def pick(pk: _sweep.Picker) -> InvParams:
+    """One parameter set over the declared space (random, or at ends the picker pins)."""
+    flavour = pk.choice("flavour", template.FLAVOURS)
+    domain = pk.choice("domain", template.DOMAINS)
+    ring_w = pk.num("ring_w", *ranges(InvParams(flavour=flavour))["ring_w"], 2)
     r = ranges(InvParams(ring_w=ring_w, domain=domain, flavour=flavour))
-    return InvParams(nf=rng.randint(1, NF_MAX), wn=grid_uniform(rng, *r["wn"]),
-                     wp=grid_uniform(rng, *r["wp"]), l=grid_uniform(rng, r["l"][0], 1.0),
+    return InvParams(nf=pk.int("nf", *r["nf"]), wn=pk.num("wn", *r["wn"]),
+                     wp=pk.num("wp", *r["wp"]), l=pk.num("l", *r["l"]),
                      ring_w=ring_w, domain=domain, flavour=flavour)
 
 
+def sweep(rng: random.Random) -> InvParams:
+    """A random valid parameter set over the whole declared space (for the DRC/LVS sweep)."""
+    return _sweep.random_set(pick, check_size, rng)
+
+
 def extremes() -> list[InvParams]:
-    """Both ends of every range, per flavour and domain."""
-    out = []
-    for flavour in template.FLAVOURS:
-        for domain in template.DOMAINS:
-            for ring_w in (template.RING_WIDTH_MIN, template.RING_WIDTH_MAX[flavour]):
-                r = ranges(InvParams(ring_w=ring_w, domain=domain, flavour=flavour))
-                out.append(InvParams(1, r["wn"][0], r["wp"][0], r["l"][0], ring_w, domain, flavour))
-                out.append(InvParams(NF_MAX, r["wn"][1], r["wp"][1], r["l"][0], ring_w, domain, flavour))
-                out.append(InvParams(1, r["wn"][1], r["wp"][1], L_MAX, ring_w, domain, flavour))
-    return out
+    """The all-low and all-high corners per flavour and domain."""
+    return _sweep.corners(pick, check_size, CHOICES)
+
+
+def ends(rng: random.Random) -> list[InvParams]:
+    """Each parameter at each end, the rest random, per flavour and domain."""
+    return _sweep.ends(pick, check_size, CHOICES, rng)
 
 
 def check_size(p: InvParams) -> float:

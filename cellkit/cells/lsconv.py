@@ -44,9 +44,9 @@ import klayout.db as kdb
 from .. import template
 from ..blocks import drop_texts, grid_up, krule, line_width, place, via
 from ..frame import Frame, new_cell
-from ..primitives import (Canvas, ParameterError, check_grid, check_range, grid_uniform,
-                          poly_contact, sd_end_width, sd_strip_width, transistor_row)
-from . import inv
+from ..primitives import (Canvas, ParameterError, check_grid, check_range, poly_contact,
+                          sd_end_width, sd_strip_width, transistor_row)
+from . import _sweep, inv
 
 R = krule
 NF_LIM_MAX = 8
@@ -150,25 +150,36 @@ def check(p: LsconvParams) -> tuple[Frame, Frame, Frame]:
     return frames
 
 
-def sweep(rng: random.Random) -> LsconvParams:
-    ring_w = grid_uniform(rng, template.RING_WIDTH_MIN, template.RING_WIDTH_MAX["lv"], 2)
+CHOICES: dict[str, tuple[str, ...]] = {}  # one domain pair and flavour
+
+
+def pick(pk: _sweep.Picker) -> LsconvParams:
+    """One parameter set over the declared space (random, or at ends the picker pins)."""
+    ring_w = pk.num("ring_w", *ranges(LsconvParams())["ring_w"], 2)
     r = ranges(LsconvParams(ring_w=ring_w))
-    return LsconvParams(grid_uniform(rng, *r["w_in"]), grid_uniform(rng, *r["w_pd"]),
-                        grid_uniform(rng, *r["w_lim"]), 2 * rng.randint(1, NF_LIM_MAX // 2),
-                        grid_uniform(rng, *r["w_cc"]), ring_w)
+    return LsconvParams(pk.num("w_in", *r["w_in"]), pk.num("w_pd", *r["w_pd"]),
+                        pk.num("w_lim", *r["w_lim"]), pk.int("nf_lim", *r["nf_lim"], 2),
+                        pk.num("w_cc", *r["w_cc"]), ring_w)
+
+
+def sweep(rng: random.Random) -> LsconvParams:
+    return _sweep.random_set(pick, check, rng)
 
 
 def extremes() -> list[LsconvParams]:
-    out = []
+    """The all-low and all-high corners, and the two mixed ones the old list had: a narrow
+    limiter with a wide cross-coupled device and the reverse (they pull X/Z against each
+    other hardest)."""
+    out = _sweep.corners(pick, check, CHOICES)
     for ring_w in (template.RING_WIDTH_MIN, template.RING_WIDTH_MAX["lv"]):
         r = ranges(LsconvParams(ring_w=ring_w))
-        for end, nf in ((0, 2), (1, NF_LIM_MAX)):
-            out.append(LsconvParams(r["w_in"][end], r["w_pd"][end], r["w_lim"][end], nf,
-                                    r["w_cc"][end], ring_w))
-        # mixed: narrow limiter with a wide cross-coupled device and the reverse
         out.append(LsconvParams(r["w_in"][0], r["w_pd"][1], r["w_lim"][0], 2, r["w_cc"][1], ring_w))
         out.append(LsconvParams(r["w_in"][1], r["w_pd"][0], r["w_lim"][1], 4, r["w_cc"][0], ring_w))
     return out
+
+
+def ends(rng: random.Random) -> list[LsconvParams]:
+    return _sweep.ends(pick, check, CHOICES, rng)
 
 
 # ---------------------------------------------------------------- geometry helpers

@@ -43,6 +43,7 @@ import klayout.db as kdb
 from .. import gates, template
 from ..frame import Frame
 from ..primitives import ParameterError, check_range
+from . import _sweep
 
 CELL_TYPE = "nand2en"
 LIMITS = gates.Limits(nf_max=4, domains=template.DOMAINS)
@@ -114,22 +115,25 @@ def check_size(p: Nand2enParams) -> float:
     return gates.cell_width(p, LIMITS, plan(p))
 
 
-def _random(rng: random.Random) -> Nand2enParams:
-    p = gates.random_params(rng, Nand2enParams, LIMITS)
-    return replace(p, nfp=rng.randint(1, p.nf))
+CHOICES = gates.choices(LIMITS)
+
+
+def pick(pk: _sweep.Picker) -> Nand2enParams:
+    p = gates.pick_params(pk, Nand2enParams, LIMITS)
+    return replace(p, nfp=pk.int("nfp", *ranges(p)["nfp"]))
 
 
 def sweep(rng: random.Random) -> Nand2enParams:
-    return gates.sweep_valid(rng, _random, check_size)
+    return _sweep.random_set(pick, check_size, rng)
 
 
 def extremes() -> list[Nand2enParams]:
-    out = []
-    for p in gates.extreme_params(Nand2enParams, LIMITS):
-        out.append(p)
-        if p.nf > 1:
-            out.append(replace(p, nfp=p.nf))  # both ends of nfp
-    return out
+    """The all-low and all-high corners (nfp = 1 and nfp = nf) per flavour and domain."""
+    return _sweep.corners(pick, check_size, CHOICES)
+
+
+def ends(rng: random.Random) -> list[Nand2enParams]:
+    return _sweep.ends(pick, check_size, CHOICES, rng)
 
 
 def draw(layout: kdb.Layout, name: str, p: Nand2enParams) -> kdb.Cell:

@@ -26,6 +26,7 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from .. import gates, template
+from . import _sweep
 
 CELL_TYPE = "nor2"
 LIMITS = gates.Limits(nf_max=1, domains=template.DOMAINS)
@@ -53,13 +54,23 @@ def check_size(p: Nor2Params) -> float:
     return gates.cell_width(p, LIMITS, PLAN)
 
 
+CHOICES = gates.choices(LIMITS)
+
+
+def pick(pk: _sweep.Picker) -> Nor2Params:
+    return gates.pick_params(pk, Nor2Params, LIMITS)
+
+
 def sweep(rng: random.Random) -> Nor2Params:
-    return gates.sweep_valid(rng, lambda r: gates.random_params(r, Nor2Params, LIMITS),
-                             check_size)
+    return _sweep.random_set(pick, check_size, rng)
 
 
 def extremes() -> list[Nor2Params]:
-    return gates.extreme_params(Nor2Params, LIMITS)
+    return _sweep.corners(pick, check_size, CHOICES)
+
+
+def ends(rng: random.Random) -> list[Nor2Params]:
+    return _sweep.ends(pick, check_size, CHOICES, rng)
 
 
 def draw(layout: kdb.Layout, name: str, p: Nor2Params) -> kdb.Cell:

@@ -33,7 +33,8 @@ import klayout.db as kdb
 
 from .. import tech, template
 from ..frame import Frame, new_cell
-from ..primitives import Canvas, grid_uniform
+from ..primitives import Canvas
+from . import _sweep
 from .fill import draw_solid_frame, supply_problems  # noqa: F401  (re-exported for checks)
 
 R = tech.rule
@@ -57,20 +58,40 @@ PINS: dict[str, str] = {}
 FUNCTION: dict[str, str] = {}
 
 
+def ranges(p: TapParams) -> dict[str, tuple[float, float]]:
+    """Declared range of every numeric parameter for the flavour of ``p``."""
+    return {"ring_w": (template.RING_WIDTH_MIN, template.RING_WIDTH_MAX[p.flavour])}
+
+
+def check(p: TapParams) -> Frame:
+    return Frame(p.ring_w, p.domain, p.flavour)  # validates ring_w, domain, flavour
+
+
+CHOICES = {"flavour": template.FLAVOURS, "domain": template.DOMAINS}
+
+
+def pick(pk: _sweep.Picker) -> TapParams:
+    """One parameter set over the declared space (random, or at ends the picker pins)."""
+    flavour = pk.choice("flavour", template.FLAVOURS)
+    domain = pk.choice("domain", template.DOMAINS)
+    return TapParams(pk.num("ring_w", *ranges(TapParams(flavour=flavour))["ring_w"], 2), domain,
+                     flavour)
+
+
 def sweep(rng: random.Random) -> TapParams:
-    flavour = rng.choice(template.FLAVOURS)
-    ring_w = grid_uniform(rng, template.RING_WIDTH_MIN, template.RING_WIDTH_MAX[flavour], 2)
-    return TapParams(ring_w, rng.choice(template.DOMAINS), flavour)
+    return _sweep.random_set(pick, check, rng)
 
 
 def extremes() -> list[TapParams]:
-    return [TapParams(ring_w, domain, flavour)
-            for flavour in template.FLAVOURS for domain in template.DOMAINS
-            for ring_w in (template.RING_WIDTH_MIN, template.RING_WIDTH_MAX[flavour])]
+    return _sweep.corners(pick, check, CHOICES)
+
+
+def ends(rng: random.Random) -> list[TapParams]:
+    return _sweep.ends(pick, check, CHOICES, rng)
 
 
 def draw(layout: kdb.Layout, name: str, p: TapParams) -> kdb.Cell:
-    frame = Frame(p.ring_w, p.domain, p.flavour)  # validates ring_w, domain, flavour
+    frame = check(p)
     cv = new_cell(layout, name)
     width = SITES * template.SITE_WIDTH
     draw_solid_frame(cv, frame, width, inner_contacts=False)

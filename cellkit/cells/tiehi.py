@@ -31,8 +31,9 @@ import klayout.db as kdb
 
 from .. import tech, template
 from ..frame import Frame, new_cell
-from ..primitives import (ParameterError, check_range, check_grid, grid_uniform, poly_contact,
-                          sd_end_width, sd_strip_width, transistor_row)
+from ..primitives import (ParameterError, check_range, check_grid, poly_contact, sd_end_width,
+                          sd_strip_width, transistor_row)
+from . import _sweep
 
 R = tech.rule
 L_MAX = 2.0
@@ -64,24 +65,29 @@ def ranges(p: TieParams) -> dict[str, tuple[float, float]]:
             "ring_w": (template.RING_WIDTH_MIN, template.RING_WIDTH_MAX[p.flavour])}
 
 
-def sweep(rng: random.Random) -> TieParams:
-    flavour = rng.choice(template.FLAVOURS)
-    ring_w = grid_uniform(rng, template.RING_WIDTH_MIN, template.RING_WIDTH_MAX[flavour], 2)
+CHOICES = {"flavour": template.FLAVOURS}
+
+
+def pick(pk: _sweep.Picker) -> TieParams:
+    """One parameter set over the declared space (random, or at ends the picker pins)."""
+    flavour = pk.choice("flavour", template.FLAVOURS)
+    ring_w = pk.num("ring_w", *ranges(TieParams(flavour=flavour))["ring_w"], 2)
     r = ranges(TieParams(ring_w=ring_w, flavour=flavour))
-    return TieParams(rng.randint(1, NF_MAX), grid_uniform(rng, *r["wn"]),
-                     grid_uniform(rng, *r["wp"]), grid_uniform(rng, r["l"][0], 1.0),
-                     ring_w, flavour)
+    return TieParams(pk.int("nf", *r["nf"]), pk.num("wn", *r["wn"]), pk.num("wp", *r["wp"]),
+                     pk.num("l", *r["l"]), ring_w, flavour)
+
+
+def sweep(rng: random.Random) -> TieParams:
+    return _sweep.random_set(pick, check_size, rng)
 
 
 def extremes() -> list[TieParams]:
-    out = []
-    for flavour in template.FLAVOURS:
-        for ring_w in (template.RING_WIDTH_MIN, template.RING_WIDTH_MAX[flavour]):
-            r = ranges(TieParams(ring_w=ring_w, flavour=flavour))
-            out.append(TieParams(1, r["wn"][0], r["wp"][0], r["l"][0], ring_w, flavour))
-            out.append(TieParams(NF_MAX, r["wn"][1], r["wp"][1], r["l"][0], ring_w, flavour))
-            out.append(TieParams(1, r["wn"][1], r["wp"][1], L_MAX, ring_w, flavour))
-    return out
+    """The all-low and all-high corners per flavour."""
+    return _sweep.corners(pick, check_size, CHOICES)
+
+
+def ends(rng: random.Random) -> list[TieParams]:
+    return _sweep.ends(pick, check_size, CHOICES, rng)
 
 
 def check(p: TieParams) -> Frame:
@@ -113,9 +119,10 @@ def draw_tie(layout: kdb.Layout, name: str, p: TieParams, high: bool) -> kdb.Cel
     width = frame.width_for(nrow.activ[2])
     pin_w = R("V1.a") + 2 * R("V1.c")
     xg = nrow.strips[0]
-    # only TIE crosses the inner ring segments, but the drain joins run along them at the
-    # gate-bar height: the segments' contact pads stay clear of that whole span
-    frame.draw(cv, width, [(xg - pin_w / 2, nrow.strips[-1] + pin_w / 2)])
+    # only TIE crosses the inner ring segments: the ring contacts' pads fill the rest of
+    # them (LU.d / LU.d1 at any finger count and length), and the drain joins below keep
+    # M1.b from those pads
+    frame.draw(cv, width, [(xg - pin_w / 2, xg + pin_w / 2)])
 
     ax0, ay0, ax1, ay1 = prow.activ
     cv.box("pSD", ax0 - R("pSD.c"), ay0 - frame.fl.psd_gate, ax1 + R("pSD.c"), ay1 + frame.fl.psd_gate)
@@ -135,18 +142,24 @@ def draw_tie(layout: kdb.Layout, name: str, p: TieParams, high: bool) -> kdb.Cel
     drains = nrow.strips[1::2]
     out = "L_HI" if high else "L_LO"
     # drains run from their Activ's far end to the gate-bar height, where a line joins them:
-    # on the diode side it starts at TIE (gate = drain), on the output side at the first drain
-    _drains(cv, drains, n_y0 + strap_end, y_n + half_cut, y_n, None if high else out,
+    # on the diode side it starts at TIE (gate = drain), on the output side at the first drain.
+    # The join spans the gate contacts' Metal1 height (which clears the source straps by
+    # M1.b) less what keeps it M1.b from the inner ring segment's contact pads
+    (n_pad, _), (_, p_pad) = frame.inner_pad_ys()
+    n_join = (y_n - half_cut, min(y_n + half_cut, n_pad - R("M1.b")))
+    p_join = (max(y_p - half_cut, p_pad + R("M1.b")), y_p + half_cut)
+    _drains(cv, drains, n_y0 + strap_end, n_join[1], n_join, None if high else out,
             xg if high else None)
-    _drains(cv, drains, p_y1 - strap_end, y_p - half_cut, y_p, out if high else None,
+    _drains(cv, drains, p_y1 - strap_end, p_join[0], p_join, out if high else None,
             None if high else xg)
     return cv.cell
 
 
-def _drains(cv, drains: list[float], y_far: float, y_bar: float, y_join: float,
+def _drains(cv, drains: list[float], y_far: float, y_bar: float, join: tuple[float, float],
             pin: str | None, tie_x: float | None) -> None:
     w = R("V1.a") + 2 * R("V1.c")
-    half_cut = R("Cnt.a") / 2 + R("M1.c1")
+    if join[1] - join[0] < R("M1.a") - 1e-9:
+        raise ParameterError("no room for the drain join between the gate bar and the ring pads")
     for k, x in enumerate(drains):
         box = (x - w / 2, min(y_far, y_bar), x + w / 2, max(y_far, y_bar))
         if pin and k == 0:
@@ -155,7 +168,7 @@ def _drains(cv, drains: list[float], y_far: float, y_bar: float, y_join: float,
             cv.box("Metal1", *box)
     left = tie_x if tie_x is not None else drains[0]
     if drains[-1] > left:
-        cv.box("Metal1", left, y_join - half_cut, drains[-1], y_join + half_cut)
+        cv.box("Metal1", left, join[0], drains[-1], join[1])
 
 
 def check_size(p: TieParams) -> float:

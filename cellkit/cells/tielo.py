@@ -18,7 +18,8 @@ from __future__ import annotations
 
 import klayout.db as kdb
 
-from .tiehi import TieParams, draw_tie, extremes, ranges, sweep  # noqa: F401
+from .tiehi import (CHOICES, TieParams, check_size, draw_tie, ends, extremes, pick,  # noqa: F401
+                    ranges, sweep)
 
 CELL_TYPE = "tielo"
 PARAMS = TieParams

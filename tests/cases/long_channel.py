@@ -1,7 +1,9 @@
 """Parameter sets with a long channel that a user drew from the declared ranges (issue 23)
-and that the kit DRC rejected: M1.b between the Metal1 pads of neighbouring ring-tie
-contacts on an inner guard-ring segment (aoi21, buf), LU.d / LU.d1 on an inner ring segment
-too far from a contact (tiehi, nf 4). Written here, so they live in tests/cases."""
+and that the kit DRC rejected before the generators were fixed: M1.b between the Metal1 pads
+of neighbouring ring-tie contacts on an inner guard-ring segment (aoi21, buf: pad centres
+rounded to the grid one by one), LU.d / LU.d1 on an inner ring segment too far from a
+contact (tiehi, nf 4: the drain joins kept every ring contact off the segment). Written
+here, so they live in tests/cases; the library sweep (verify/library.py) checks them too."""
 from __future__ import annotations
 
 from typing import Any

@@ -52,7 +52,7 @@ Nothing else is skipped (a test greps the tests for skip and expected-failure ma
 notes from the log, and refuses with exit 2, printing the list, while the list holds a row.
 
 <!-- unmet list: python -m verify.unmet --readme -->
-13 rows today.
+12 rows today.
 
 | id | issue | figure | target | measured today | test |
 |---|---:|---|---|---|---|
@@ -62,7 +62,6 @@ notes from the log, and refuses with exit 2, printing the list, while the list h
 | cold-end-1k-1s | 8 | 1 K of resolution at ss -40 C within one second of counting | <= 1 s | 9.46 s: 7.58 ring periods at 0.801 Hz (VDDL 0.266 V) (schematic header (CDL) + design ring, header-fed transient, ss, -40 C, VDD 1.2 V; sensitivity from the design's tt fit) | `tests/test_sensor.py::test_cold_end_one_kelvin_within_a_second` |
 | converter-power | 25 | split-level converter power not above the ring and header's | P(converter) <= P(ring + header) | 43.4 nW against 0.0567 nW (ring 5.04 kHz at VDDL 0.329 V) (schematic (CDL), tt, 27 C, VDD 1.2 V; converter on ideal supplies driven at the ring's frequency) | `tests/test_sensor.py::test_converter_power_below_ring_and_header` |
 | vddl-band-ff-cold | 15 | the stated VDDL band (sensor/design.json, all corners) holds every corner's measured VDDL | 0.237 V <= VDDL <= 0.498 V | ff -40 C: 0.2270 / 0.2277 / 0.2286 V at VDD 1.08 / 1.20 / 1.32 V (schematic header (CDL) + design ring, header-fed transient, ff, -40 C) | `tests/test_sensor.py::test_vddl_band_covers_ff_cold` |
-| long-channel-drc | 23 | every declared parameter set clean in the kit DRC | 0 violations | M1.b 6, LU.d 1, LU.d1 1 over the 4 long-channel sets of tests/cases/long_channel.py (l 1.16-1.945 um) (kit run_drc.py --no_density, main and extra decks) | `tests/test_cells.py::test_long_channel_sets_drc_clean` |
 | sensor-block-area | 14 | sensor block die within twice the area of its cells | die <= 2 x cell area (fill excluded) | die 107,403 um2 (484.32 x 221.76 um), cells 5,867 um2: 18.3x (block/run.py sensor, OpenROAD placement) | `tests/test_block.py::test_sensor_block_within_twice_its_cells` |
 | liberty-flop-complete | 22 | the flop's Liberty entries a tool reads: leakage, D and RESET_B capacitance, CLK internal power | cell_leakage_power and leakage_power per state; D and RESET_B rise/fall capacitance > 0; CLK internal_power | lhc_dfrn_1 at every corner: no leakage, D without capacitance, RESET_B rise_capacitance 0, CLK without internal_power (committed lib/leakheader_cellkit_<corner>.lib, all five corners) | `tests/test_liberty.py::test_flop_complete` |
 | liberty-flop-reset-type | 22 | the flop's RESET_B arc to QN typed preset (QN rises on reset) | RESET_B -> Q clear, RESET_B -> QN preset | RESET_B -> QN typed clear at every corner (committed Liberty, all five corners) | `tests/test_liberty.py::test_flop_reset_arc_types` |
@@ -166,13 +165,37 @@ file):
 ## Verification
 
 - DRC: the kit's `run_drc.py --no_density --run_mode=flat` (main and extra decks), violations
-  counted per rule from the `.lyrdb`; all cells in one run, spaced apart; the abutment arrays
-  (every pair of cells of a domain/flavour, plain and mirrored, with flipped rows above and
-  below) in a second run.
+  counted per rule from the `.lyrdb`; all cells of the sweep in one run, spaced apart; the
+  abutment arrays (every pair of cells of a domain/flavour, plain and mirrored, with flipped
+  rows above and below) in a second run. The two runs go side by side (half the cores each)
+  where each half still has two processes, else one after the other: the kit keeps one
+  process on its extra-rules deck for the whole run.
 - LVS: the kit's `run_lvs.py` against the hand-written CDL; the verdict is read from its
-  log (it exits 0 on a mismatch).
-- Sweep: per cell type, its library variants, both ends of every declared range and 20
-  random parameter sets (seed 20261216, or `LHC_SEED`; the seed is printed).
+  log (it exits 0 on a mismatch). `make check` (`python -m verify.library`) runs it on every
+  cell of the sweep; the test suite on a share (`library.ci_lvs_share`): the library
+  variants, the corners, the committed long-channel sets and the first random set of every
+  cell type x flavour x domain (134 of 2187 cells); the end sets and the other random sets
+  by `make check`.
+- Sweep (`verify/library.py`, drawn from each cell module's `pick` by
+  `cellkit/cells/_sweep.py`), per cell type: its library variants; the corners, per flavour
+  and domain the cell has (the header: per bias), every parameter at its low end, and every
+  one at its high end (a VDDL all-high corner too wide for the latch-up limit is replaced by
+  the sets that back off one parameter at a time until it fits); the end sets, per flavour
+  and domain, each parameter at each end of its range with the others random; 149 random
+  sets, every parameter uniform over its whole declared range, jointly (long channels with
+  many fingers; a set the generator refuses is drawn again); and the sets of
+  `tests/cases/long_channel.py`. 149 because a defect covering 2 % of a cell type's space
+  escapes one random set with probability 0.98 and all N with 0.98^N: found with at least
+  95 % needs 1 - 0.98^N >= 0.95, N >= ln 0.05 / ln 0.98 = 148.3, so 149
+  (1 - 0.98^149 = 0.9507; 148 would give 0.9497). Seed 20261216, or `LHC_SEED`; the seed
+  is printed. 2187 cells (25 variants, 72 corners, 298 end sets, 12 x 149 random, 4
+  committed); a test checks the counts and that every range is reached at both ends.
+- DRC time of the whole sweep, measured with 2 cores (`run_drc(..., cores=2)`, this 8-core
+  machine shared with a CI run): 886 s and 941 s for all 2187 cells in one run; the 186
+  header blocks alone 833 s (their finger positions are drawn up to 256 per stage, as
+  declared; the kit's extra-rules deck took 674 s of it), the other 2001 cells 137 s; the
+  abutment arrays 383 s. Kept as one run: splitting the GDS does not shorten it on two
+  cores, where the CPU time is the bound.
 - Rings (`verify/rings.py`, our own check): every ring the template draws is whole. Where a
   ring must be comes from the template, not the Activ under test: each row frame (a
   prBoundary box one row high holding no smaller one) must have the ptap and ntap ring bands
