@@ -37,7 +37,10 @@ def test_sweep_covers_every_type(library_run: dict) -> None:
         combos = len(_sweep.combos(mod.CHOICES))
         assert per_type[(cell_type, "random")] == library.DEFAULT_RANDOM, cell_type
         assert per_type[(cell_type, "variant")] == len(mod.VARIANTS), cell_type
-        assert per_type[(cell_type, "corner")] >= 2 * combos, cell_type
+        corners = set(mod.extremes())  # a corner equal to a variant is swept once, as that
+        assert len(corners) >= 2 * combos, cell_type
+        assert corners <= {c.params for c in cases if c.cell_type == cell_type
+                           and c.origin in ("variant", "corner")}, cell_type
         # one set per numeric parameter and end per combination (fewer only where a set
         # equals a variant or a corner)
         n_ends = 2 * combos * len(_sweep.numeric_names(mod.pick))

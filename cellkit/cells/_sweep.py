@@ -11,7 +11,8 @@ with one end of the range where the caller pins it. From that one description co
 * ``corners``: per combination of the module's ``CHOICES`` (flavour, domain ...), every
   numeric parameter at its low end, and every one at its high end; where the all-high
   corner is refused (a VDDL cell's width limit), the nearest sets that are not: each
-  parameter in turn backed off from its high end, one step at a time, until the set fits;
+  parameter in turn backed off from its high end, one step at a time, until the set fits
+  (where none alone can, all together by one share of their ranges);
 * ``ends``: per combination of ``CHOICES``, every numeric parameter at each of its ends in
   turn, the others random.
 
@@ -41,15 +42,16 @@ class Picker:
 
     ``fixed``: enumerated parameters given their value; ``pins``: numeric name -> (end,
     steps inward from that end); ``default_end``: the end of every numeric parameter not
-    pinned (None: random)."""
+    pinned (None: random), ``inward`` of its range away from that end (0: at the end)."""
 
     def __init__(self, rng: random.Random, fixed: dict[str, Any] | None = None,
                  pins: dict[str, tuple[int, int]] | None = None,
-                 default_end: int | None = None) -> None:
+                 default_end: int | None = None, inward: float = 0.0) -> None:
         self.rng = rng
         self.fixed = fixed or {}
         self.pins = pins or {}
         self.default_end = default_end
+        self.inward = inward
         self.numeric: list[str] = []  # numeric parameters asked for, in order
 
     def choice(self, name: str, options: Sequence[Any]) -> Any:
@@ -73,7 +75,7 @@ class Picker:
             raise ParameterError(f"{name}: empty range")
         pin = self.pins.get(name)
         if pin is None and self.default_end is not None:
-            pin = (self.default_end, 0)
+            pin = (self.default_end, round(self.inward * (hi - lo)))
         if pin is None:
             return self.rng.randint(lo, hi)
         end, inward = pin
@@ -117,9 +119,16 @@ def numeric_names(pick: Pick) -> list[str]:
     return list(dict.fromkeys(pk.numeric))
 
 
+# a refused corner with no single parameter to back off: all of them together, in this many
+# equal steps of their ranges towards the other corner
+JOINT_STEPS = 100
+
+
 def corners(pick: Pick, check: Check, choices: dict[str, Sequence[Any]]) -> list[Any]:
     """All-low and all-high sets per combination of ``choices``; a refused corner is replaced
-    by the sets that back off one parameter at a time from it until the generator takes them."""
+    by the sets that back off one parameter at a time from it until the generator takes them,
+    or, where no single parameter can, by the set that backs off all of them together by the
+    same share of their ranges, the least that the generator takes."""
     rng = random.Random(0)  # only for what a pick draws besides the ranges (header bias codes)
     names = numeric_names(pick)
     out: list[Any] = []
@@ -129,6 +138,7 @@ def corners(pick: Pick, check: Check, choices: dict[str, Sequence[Any]]) -> list
             if valid(check, p):
                 out.append(p)
                 continue
+            found = 0
             for name in names:
                 for steps in itertools.count(1):
                     try:
@@ -137,7 +147,17 @@ def corners(pick: Pick, check: Check, choices: dict[str, Sequence[Any]]) -> list
                         break  # this parameter alone cannot make the corner fit
                     if valid(check, q):
                         out.append(q)
+                        found += 1
                         break
+            for k in range(1, JOINT_STEPS + 1) if not found else ():
+                q = pick(Picker(rng, fixed, default_end=end, inward=k / JOINT_STEPS))
+                if valid(check, q):
+                    out.append(q)
+                    break
+            else:
+                if not found:
+                    raise ParameterError(f"no corner of {fixed} at the {('low', 'high')[end]} "
+                                         "end that the generator takes")
     return out
 
 

@@ -174,28 +174,32 @@ file):
   log (it exits 0 on a mismatch). `make check` (`python -m verify.library`) runs it on every
   cell of the sweep; the test suite on a share (`library.ci_lvs_share`): the library
   variants, the corners, the committed long-channel sets and the first random set of every
-  cell type x flavour x domain (134 of 2187 cells); the end sets and the other random sets
+  cell type x flavour x domain (135 of 2188 cells); the end sets and the other random sets
   by `make check`.
 - Sweep (`verify/library.py`, drawn from each cell module's `pick` by
   `cellkit/cells/_sweep.py`), per cell type: its library variants; the corners, per flavour
   and domain the cell has (the header: per bias), every parameter at its low end, and every
   one at its high end (a VDDL all-high corner too wide for the latch-up limit is replaced by
-  the sets that back off one parameter at a time until it fits); the end sets, per flavour
-  and domain, each parameter at each end of its range with the others random; 149 random
-  sets, every parameter uniform over its whole declared range, jointly (long channels with
-  many fingers; a set the generator refuses is drawn again); and the sets of
+  the sets that back off one parameter at a time until it fits, or, where no single one can,
+  all of them by one share of their ranges); the end sets, per flavour and domain, each
+  parameter at each end of its range with the others random; 149 random sets, every
+  parameter uniform over its whole declared range, jointly (long channels with many
+  fingers; a set the generator refuses is drawn again); and the sets of
   `tests/cases/long_channel.py`. 149 because a defect covering 2 % of a cell type's space
   escapes one random set with probability 0.98 and all N with 0.98^N: found with at least
   95 % needs 1 - 0.98^N >= 0.95, N >= ln 0.05 / ln 0.98 = 148.3, so 149
   (1 - 0.98^149 = 0.9507; 148 would give 0.9497). Seed 20261216, or `LHC_SEED`; the seed
-  is printed. 2187 cells (25 variants, 72 corners, 298 end sets, 12 x 149 random, 4
+  is printed. 2188 cells (25 variants, 73 corners, 298 end sets, 12 x 149 random, 4
   committed); a test checks the counts and that every range is reached at both ends.
 - DRC time of the whole sweep, measured with 2 cores (`run_drc(..., cores=2)`, this 8-core
   machine shared with a CI run): 886 s and 941 s for all 2187 cells in one run; the 186
   header blocks alone 833 s (their finger positions are drawn up to 256 per stage, as
   declared; the kit's extra-rules deck took 674 s of it), the other 2001 cells 137 s; the
   abutment arrays 383 s. Kept as one run: splitting the GDS does not shorten it on two
-  cores, where the CPU time is the bound.
+  cores, where the CPU time is the bound. The suite's fixture on 2 cores (`taskset`, same
+  machine): build and both DRC runs 1455 s (920 s and 463 s), LVS of its share 313 s;
+  `tests/test_cells.py tests/test_rings.py` 1899 s in all; `make check` over the whole sweep
+  with `--jobs 2`: DRC 1324 s, LVS 4519 s.
 - Rings (`verify/rings.py`, our own check): every ring the template draws is whole. Where a
   ring must be comes from the template, not the Activ under test: each row frame (a
   prBoundary box one row high holding no smaller one) must have the ptap and ntap ring bands
