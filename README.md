@@ -23,9 +23,12 @@ Python with its klayout module, Magic, ngspice with the kit's OSDI models, Yosys
 under `PDK_ROOT`) and names any that is missing (exit 2). Then it runs exactly these two
 commands, prints the time of each stage (pytest lists the 15 slowest) and ends with the list
 of unmet figures (below). Measured on a clean clone (`git clone`, `../shared` beside it,
-`HOME=$(mktemp -d)`, 8 cores shared with three other jobs): green, 294 passed and the 13
-listed expected failures, setup 25 s, tests 1338 s, total 1363 s. The official 2-core runner
-took 1355 s for the previous landing. `make check` runs the library DRC/LVS sweep alone
+`HOME=$(mktemp -d)`, 8 cores shared with another engineer's runs): green, 495 passed and the
+12 listed expected failures, setup 24 s, tests 1804 s, total 1828 s, of which the library
+sweep's fixture (2188 cells: build, kit DRC of all, LVS of its share) took 1081 s. On 2
+cores (`taskset`) that fixture took 1770 s; with the rest of the suite (about 20 min on 2
+cores at the previous landing) a 2-core run is estimated at about 50 min. The official 2-core
+runner took 1361 s for the previous landing (a 20-set sweep). `make check` runs the library DRC/LVS sweep alone
 (`build/verify/summary.json`).
 
 The kit is `$PDK_ROOT/$LHC_KIT` (defaults `/opt/pdk` and `ihp-sg13g2`), named in one place,
