@@ -200,9 +200,10 @@ file):
   declared; the kit's extra-rules deck took 674 s of it), the other 2001 cells 137 s; the
   abutment arrays 383 s. Kept as one run: splitting the GDS does not shorten it on two
   cores, where the CPU time is the bound. The suite's fixture on 2 cores (`taskset`, same
-  machine): build and both DRC runs 1455 s (920 s and 463 s), LVS of its share 313 s;
-  `tests/test_cells.py tests/test_rings.py` 1899 s in all; `make check` over the whole sweep
-  with `--jobs 2`: DRC 1324 s, LVS 4519 s.
+  machine): build and both DRC runs 1455 s (920 s and 463 s), LVS of its share 313 s,
+  against 1386 s for the previous sweep's fixture (452 cells, l up to 1 um, LVS on all) on
+  the same cores: about 6 min more; `tests/test_cells.py tests/test_rings.py` 1709 s in all.
+  `make check` over the whole sweep with `--jobs 2`: DRC 1324 s, LVS 4519 s.
 - Rings (`verify/rings.py`, our own check): every ring the template draws is whole. Where a
   ring must be comes from the template, not the Activ under test: each row frame (a
   prBoundary box one row high holding no smaller one) must have the ptap and ntap ring bands
