@@ -26,9 +26,9 @@ of unmet figures (below). Measured on a clean clone (`git clone`, `../shared` be
 `HOME=$(mktemp -d)`, 8 cores shared with another engineer's runs): green, 495 passed and the
 12 listed expected failures, setup 24 s, tests 1804 s, total 1828 s, of which the library
 sweep's fixture (2188 cells: build, kit DRC of all, LVS of its share) took 1081 s. On 2
-cores (`taskset`) that fixture took 1770 s; with the rest of the suite (about 20 min on 2
-cores at the previous landing) a 2-core run is estimated at about 50 min. The official 2-core
-runner took 1361 s for the previous landing (a 20-set sweep). `make check` runs the library DRC/LVS sweep alone
+cores (`taskset`) that fixture took 1768 s against 1386 s for the previous 20-set sweep's,
+about 6 min more; the official 2-core runner took 1361 s for the previous landing, so a
+2-core run is estimated at about 29 min. `make check` runs the library DRC/LVS sweep alone
 (`build/verify/summary.json`).
 
 The kit is `$PDK_ROOT/$LHC_KIT` (defaults `/opt/pdk` and `ihp-sg13g2`), named in one place,
@@ -76,8 +76,9 @@ notes from the log, and refuses with exit 2, printing the list, while the list h
 Runs are bounded by count, never by seconds: ngspice by simulated time, a step limit and a
 counted number of retries (an abort is reported with ngspice's message), one thread per
 ngspice run in its own folder under `build/spice/`; parallel runs share the CPUs this process
-may use (`cellkit.cpu_count`, `cpu_share`: the two library DRC runs get half each, then LVS
-one process per CPU; the two test blocks half each for OpenROAD and their DRC). The one
+may use (`cellkit.cpu_count`, `cpu_share`: the two library DRC runs side by side with half the
+CPUs each where each half keeps two processes, else one after the other, then LVS one process
+per CPU; the two test blocks half each for OpenROAD and their DRC). The one
 random choice, the library sweep's parameter sets, has a fixed seed that the sweep prints;
 OpenROAD's placement and routing here make no random choice.
 
